@@ -1,7 +1,10 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ota reset_switch comparator bias dac_unit dac_fine rstring input_switch
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+PYTHON ?= python3
 
-.PHONY: all netlists rtl clean
+.PHONY: all netlists rtl check signoff test function triangle-phases clean
 all: netlists rtl
 
 netlists: $(CELLS:%=build/%.spice)
@@ -12,6 +15,26 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/controller_cosim.vvp
+
+build/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
+
+# the test command: every configuration signed off, the measurement's own tests, the open items
+check: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
+	PYTHONPATH=python $(PYTHON) -m pytest -q || status=1; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+test:
+	PYTHONPATH=python $(PYTHON) -m pytest -q
+
+# the whole converter at typical, with its codes and delta-t
+function: all
+	signoff sim signoff/junco.toml function --corner typ --out build/function -j 1
+	PYTHONPATH=python $(PYTHON) -m junco_level.listing build/function
 
 clean:
 	rm -rf build

@@ -1,0 +1,20 @@
+* window thresholds of the front end at one code: a refresh, then a slow triangle
+* through both thresholds, each threshold taken halfway between its rising and falling
+* toggles so that the comparators' delay cancels
+
+.include ../spice/junco_level.sp
+.include static_harness.sp
+
+.param lsb=4.6875m opened=6u level={(code-128)*lsb} travel={1.6*lsb} rate={1*lsb/1u}
+.param rising={opened+1.5u} peak={rising+2*travel/rate} falling={peak+2*travel/rate}
+vinput input 0 pwl(0 {level-travel} {rising} {level-travel} {peak} {level+travel} {falling} {level-travel})
+
+.save v(input) v(up) v(dn)
+.tran 10n {falling+0.3u}
+
+.meas tran up_on find v(input) when v(up)={vdd/2} rise=1 from={rising} to={peak}
+.meas tran up_off find v(input) when v(up)={vdd/2} fall=1 from={peak} to={falling+0.3u}
+.meas tran dn_off find v(input) when v(dn)={vdd/2} fall=1 from={rising} to={peak}
+.meas tran dn_on find v(input) when v(dn)={vdd/2} rise=1 from={peak} to={falling+0.3u}
+.meas tran up_error_mv param='1000*((up_on+up_off)/2-level-lsb)'
+.meas tran dn_error_mv param='1000*((dn_on+dn_off)/2-level+lsb)'

@@ -1,0 +1,130 @@
+"""Trim search and trimmed window thresholds for one corner and mismatch sample.
+
+The search runs at 27 C and 1.2 V on the corner's process: the untrimmed thresholds at
+code 128, then the thresholds with both trims at +15, which give each trim's polarity,
+range and mean step. The chosen codes are then held while the
+thresholds at codes 4, 128 and 252 are taken at the corner itself. The trim step is the
+largest change between adjacent trim codes of a comparator, swept in DC at the corner.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+GAIN = 2
+SEARCH_TEMP, SEARCH_VDD = 27, 1.2
+CODES = (4, 128, 252)
+FULL_TRIM = 15
+
+
+class SimulationError(Exception):
+    pass
+
+
+def header(temp, vdd):
+    """The corner's header with its temperature and supply replaced."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
+    text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
+    return text
+
+
+def trim_bits(prefix, value):
+    """A signed trim value as its sign bit and four magnitude bits."""
+    magnitude = abs(value)
+    bits = {f"{prefix}4": int(value < 0)}
+    bits |= {f"{prefix}{bit}": (magnitude >> bit) & 1 for bit in range(4)}
+    return " ".join(f"{name}={level}" for name, level in bits.items())
+
+
+def simulate(name, body, wanted):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\n{body}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
+    if done.returncode or errors:
+        raise SimulationError(f"{name}: ngspice failed: {(errors or [f'exit {done.returncode}'])[0].strip()}")
+    values = {}
+    for key, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log):
+        try:
+            values[key.lower()] = float(number)
+        except ValueError:
+            pass
+    missing = [key for key in wanted if key not in values]
+    if missing:
+        raise SimulationError(f"{name}: no value for {', '.join(missing)}; see {name}.log")
+    return values
+
+
+def thresholds(name, temp, vdd, code, trim_up, trim_down):
+    body = "\n".join([
+        header(temp, vdd),
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        f".param code={code} mode6=0",
+        f".param {trim_bits('tu', trim_up)} {trim_bits('td', trim_down)}",
+        f'.include "{ROOT}/benches/threshold.sp"',
+    ])
+    values = simulate(name, body, ["up_error_mv", "dn_error_mv"])
+    # input-referred, in mV, against the ideal level of each threshold
+    return values["up_error_mv"], values["dn_error_mv"]
+
+
+def trim_steps(name, temp, vdd):
+    body = "\n".join([
+        header(temp, vdd),
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        f'.include "{ROOT}/benches/trim_step.sp"',
+    ])
+    values = simulate(name, body, ["largest_step_mv"])
+    return values["largest_step_mv"] / GAIN
+
+
+def choose(offset, shifted):
+    """The trim value that best cancels offset, from the threshold with trim at +15.
+
+    The shift at +15 gives the trim's polarity and mean step; the range is taken as equal
+    both ways, and the margin is what is left of it after the offset.
+    """
+    shift = shifted - offset
+    if shift == 0:
+        raise SimulationError("the trim moved nothing")
+    value = max(-FULL_TRIM, min(FULL_TRIM, round(-offset / shift * FULL_TRIM)))
+    return value, abs(shift) - abs(offset)
+
+
+def main():
+    corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    up0, down0 = thresholds("search_untrimmed", SEARCH_TEMP, SEARCH_VDD, 128, 0, 0)
+    up_full, down_full = thresholds("search_full", SEARCH_TEMP, SEARCH_VDD, 128, FULL_TRIM, FULL_TRIM)
+    trim_up, margin_up = choose(up0, up_full)
+    trim_down, margin_down = choose(down0, down_full)
+    print(f"untrimmed_up_mv = {up0:.4f}")
+    print(f"untrimmed_dn_mv = {down0:.4f}")
+    print(f"trim_up_code = {trim_up}")
+    print(f"trim_dn_code = {trim_down}")
+
+    worst = 0.0
+    for code in CODES:
+        up, down = thresholds(f"corner_code{code}", corner_temp, corner_vdd, code, trim_up, trim_down)
+        print(f"up_error_code{code}_mv = {up:.4f}")
+        print(f"dn_error_code{code}_mv = {down:.4f}")
+        worst = max(worst, abs(up), abs(down))
+    step = trim_steps("trim_step", corner_temp, corner_vdd)
+    print(f"threshold_error_mv = {worst:.4f}")
+    print(f"step_mv = {step:.4f}")
+    print(f"range_margin_mv = {min(margin_up, margin_down):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
