@@ -67,57 +67,79 @@ xdut vinp vinn sump sumn outp outn vrefp vrefn vcm
 
 .control
 save sump sumn
-tran 0.1n 103010n
+* tmax 10 ns lets the idle part run; the pwl corners force fine steps at every edge
+tran 0.1n 103100n 0 10n
 let vd = v(sump) - v(sumn)
+let npoints = length(time)
+
 * sump - sumn = k (vin - vdac), k = c_in / c_total, so it falls as the code rises
-meas tran v128 find vd at=390n
-meas tran v129 find vd at=490n
-meas tran v143 find vd at=1790n
-meas tran v144 find vd at=1890n
-let lsb = v128 - v129
-let lsb_boundary = v143 - v144
+* settled value of each code, 10 ns before the next edge (no meas, so nothing can fail silently)
+let settled = vector(25)
+let k = 0
+while k <= 24
+  let tk = 390n + k * 100n
+  let i = floor(mean(time le tk) * npoints + 0.5) - 1
+  let settled[k] = vd[i]
+  let k = k + 1
+end
+let lsb = settled[0] - settled[1]
+let lsb_boundary = settled[15] - settled[16]
 let lsb_step_mv = 1000 * lsb
 let lsb_step_boundary_mv = 1000 * lsb_boundary
+let lsb_min_mv = 1000 * vecmin(settled[0,23] - settled[1,24])
+let lsb_max_mv = 1000 * vecmax(settled[0,23] - settled[1,24])
 
-* crossing, the last code below vin
-let tcross = -1
-meas tran tcross when vd=0 fall=1 from=400n to=2800n
-let crossing_code = 128 + floor((tcross - 400n) / 100n)
+* crossing code, the last code whose settled sump - sumn is still positive
+let crossing_code = -1
+let k = 0
+while k < 24
+  if settled[k] > 0
+    if settled[k + 1] <= 0
+      let crossing_code = 128 + k
+    end
+  end
+  let k = k + 1
+end
 
-* settling to 0.25 lsb of the final value, from the middle of the code edge
-let err = abs(vd - v129)
-let thr = 0.25 * abs(lsb)
-let tset = -1
-meas tran tset when err=thr fall=last from=400n to=490n
-let settle_ns = (tset - 400.5n) * 1e9
-let errb = abs(vd - v144)
-let thrb = 0.25 * abs(lsb_boundary)
-let tsetb = -1
-meas tran tsetb when errb=thrb fall=last from=1800n to=1890n
-let settle_boundary_ns = (tsetb - 1800.5n) * 1e9
+* settling to 0.25 lsb of the settled value, from the middle of the code edge:
+* the last sample outside the band, interpolated to the band edge
+let thr = 0.25 * lsb
+let settle = vector(25)
+let found = 0
+let k = 1
+while k <= 24
+  let t1 = 400n + (k - 1) * 100n
+  let t2 = t1 + 90n
+  let err = abs(vd - settled[k])
+  let tlast = vecmax(time * (err gt thr) * (time ge t1) * (time le t2))
+  if tlast > t1
+    let i = floor(mean(time le tlast) * npoints + 0.5) - 1
+    let tset = time[i] + (time[i + 1] - time[i]) * (err[i] - thr) / (err[i] - err[i + 1])
+    let settle[k] = (tset - t1) * 1e9 - 0.5
+    let found = found + 1
+  end
+  let k = k + 1
+end
+let settle_ns = settle[1]
+let settle_boundary_ns = settle[16]
+let settle_worst_ns = vecmax(settle)
 
 * droop over 100 us with every switch static
-meas tran vd0 find vd at=3000n
-meas tran vd1 find vd at=103000n
-meas tran vp0 find v(sump) at=3000n
-meas tran vp1 find v(sump) at=103000n
-meas tran vn0 find v(sumn) at=3000n
-meas tran vn1 find v(sumn) at=103000n
-let droop_uv = 1e6 * (vd1 - vd0)
-let droop_p_uv = 1e6 * (vp1 - vp0)
-let droop_n_uv = 1e6 * (vn1 - vn0)
-let droop_lsb = (vd1 - vd0) / lsb
+let i0 = floor(mean(time le 3100n) * npoints + 0.5) - 1
+let i1 = npoints - 1
+let droop_uv = 1e6 * (vd[i1] - vd[i0])
+let droop_p_uv = 1e6 * (v(sump)[i1] - v(sump)[i0])
+let droop_n_uv = 1e6 * (v(sumn)[i1] - v(sumn)[i0])
+let droop_us = 1e6 * (time[i1] - time[i0])
+let droop_lsb = (vd[i1] - vd[i0]) / lsb
 
-if tcross > 0
+if crossing_code > 0
   print crossing_code
 end
-print lsb_step_mv lsb_step_boundary_mv
-if tset > 0
-  print settle_ns
+print lsb_step_mv lsb_step_boundary_mv lsb_min_mv lsb_max_mv
+if found = 24
+  print settle_ns settle_boundary_ns settle_worst_ns
 end
-if tsetb > 0
-  print settle_boundary_ns
-end
-print droop_uv droop_p_uv droop_n_uv droop_lsb
+print droop_us droop_uv droop_p_uv droop_n_uv droop_lsb
 .endc
 .end

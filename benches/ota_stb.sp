@@ -1,11 +1,14 @@
 ota loop stability, reset and tracking differential loops and cmfb loop
 
-* Differential loops use Tian's double injection (a 0 V probe source and a current source)
-* at the break between each summing node and its OTA input, so the DC operating point is kept.
-* The CMFB loop has no pin to break at, so its loop gain comes from the closed-loop response
-* of the output common mode to vcm at the OTA's vcm pin, T = H/(1 - H); the sense and
-* reference devices of the replica pairs share their tails, so vcm enters where the output
-* common mode does.
+* Differential loops use Tian's method (double injection, a 0 V probe source and a current
+* source, two ac runs) at the break between each summing node and its OTA input, so the DC
+* operating point is kept. The CMFB loop closes inside the OTA with no pin to break it at, so
+* its loop gain comes from the closed-loop response of the output common mode to an ac source
+* on the OTA's vcm pin, T = H/(1 - H). vcm drives only the reference halves of the replica
+* pairs, which share tails with the sense halves, so it enters the loop where the output
+* common mode does. Against a Tian break inside a copy of the netlist this reads the margin
+* 2 to 4 degrees high at all four corners.
+* Comparator inputs and wire are 80 fF per output, as cap_cmim to vss.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -92,12 +95,8 @@ let tv1 = -(v(sp1) - v(sn1))/(v(fp1) - v(fn1))
 let tv2 = -(v(sp2) - v(sn2))/(v(fp2) - v(fn2))
 let h3 = (v(op3) + v(on3))/2
 let h4 = (v(op4) + v(on4))/2
-let tc3 = h3/(1 - h3)
-let tc4 = h4/(1 - h4)
-let tcdb3 = db(tc3)
-let tcdb4 = db(tc4)
-let tcph3 = 180/pi*cph(tc3)
-let tcph4 = 180/pi*cph(tc4)
+let t3 = h3/(1 - h3)
+let t4 = h4/(1 - h4)
 * current injection
 alter vx1p acmag = 0
 alter vx1n acmag = 0
@@ -115,69 +114,70 @@ let ti1 = ir1/(1 - ir1)
 let ti2 = ir2/(1 - ir2)
 let t1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
 let t2 = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
-let tdb1 = db(t1)
-let tdb2 = db(t2)
-let tph1 = 180/pi*cph(t1)
-let tph2 = 180/pi*cph(t2)
-let tcdb3 = ac1.tcdb3
-let tcdb4 = ac1.tcdb4
-let tcph3 = ac1.tcph3
-let tcph4 = ac1.tcph4
-* a failed measure keeps its old value, so each starts at -1 and is checked
-let ugf1 = -1
-let ugf2 = -1
-let ugf3 = -1
-let ugf4 = -1
-let ph1 = -999
-let ph2 = -999
-let ph3 = -999
-let ph4 = -999
-meas ac ugf1 when tdb1=0 fall=1
-meas ac ugf2 when tdb2=0 fall=1
-meas ac ugf3 when tcdb3=0 fall=1
-meas ac ugf4 when tcdb4=0 fall=1
-if ugf1 > 0
-  meas ac ph1 find tph1 at=ugf1
+let t3 = ac1.t3
+let t4 = ac1.t4
+let lnf = ln(real(frequency))
+let npts = length(lnf)
+* first falling 0 dB crossing of each loop, interpolated on log frequency;
+* ugf stays 0 when a loop has none
+let ugf = vector(4)*0
+let pm = vector(4)*0
+let dc = vector(4)*0
+let k = 0
+foreach n 1 2 3 4
+  let d = db(t$n)
+  let p = 180/pi*cph(t$n)
+  let dc[k] = d[0]
+  let i = 1
+  while i < npts
+    if d[i-1] > 0 and d[i] <= 0
+      let x = d[i-1]/(d[i-1] - d[i])
+      let ugf[k] = exp(lnf[i-1] + x*(lnf[i] - lnf[i-1]))
+      let ph = p[i-1] + x*(p[i] - p[i-1])
+      * continuous phase may start a turn away from zero
+      while ph > 0
+        let ph = ph - 360
+      end
+      while ph <= -360
+        let ph = ph + 360
+      end
+      let pm[k] = 180 + ph
+      break
+    end
+    let i = i + 1
+  end
+  let k = k + 1
 end
-if ugf2 > 0
-  meas ac ph2 find tph2 at=ugf2
-end
-if ugf3 > 0
-  meas ac ph3 find tcph3 at=ugf3
-end
-if ugf4 > 0
-  meas ac ph4 find tcph4 at=ugf4
-end
-let dc1 = tdb1[0]
-let dc2 = tdb2[0]
-let dc3 = tcdb3[0]
-let dc4 = tcdb4[0]
-echo "loop gain at 1 kHz, dB: reset $&dc1 tracking $&dc2 cm reset $&dc3 cm tracking $&dc4"
-if ugf1 > 0 and ph1 > -999
-  let pm1 = 180 + ph1
-  let f1 = ugf1/1e6
+let dc1 = dc[0]
+let dc2 = dc[1]
+let dc3 = dc[2]
+let dc4 = dc[3]
+echo "loop gain at 1 kHz in dB, reset $&dc1, tracking $&dc2, cm reset $&dc3, cm tracking $&dc4"
+let pm1 = pm[0]
+let pm2 = pm[1]
+let pm3 = pm[2]
+let pm4 = pm[3]
+let f1 = ugf[0]/1e6
+let f2 = ugf[1]/1e6
+let f3 = ugf[2]/1e6
+let f4 = ugf[3]/1e6
+if f1 > 0
   echo "phase_margin_reset_deg = $&pm1"
   echo "ugf_reset_mhz = $&f1"
 end
-if ugf2 > 0 and ph2 > -999
-  let pm2 = 180 + ph2
-  let f2 = ugf2/1e6
+if f2 > 0
   echo "phase_margin_track_deg = $&pm2"
   echo "ugf_track_mhz = $&f2"
 end
-if ugf1 > 0 and ph1 > -999 and ugf2 > 0 and ph2 > -999
-  let pm = pm1
+if f1 > 0 and f2 > 0
+  let pmd = pm1
   if pm2 < pm1
-    let pm = pm2
+    let pmd = pm2
   end
-  echo "phase_margin_deg = $&pm"
+  echo "phase_margin_deg = $&pmd"
 end
-if ugf3 > 0 and ph3 > -999 and ugf4 > 0 and ph4 > -999
-  let pm3 = 180 + ph3
-  let pm4 = 180 + ph4
-  let f3 = ugf3/1e6
-  let f4 = ugf4/1e6
-  echo "cmfb loop: reset $&pm3 deg at $&f3 MHz, tracking $&pm4 deg at $&f4 MHz"
+if f3 > 0 and f4 > 0
+  echo "cmfb loop in reset $&pm3 deg at $&f3 MHz, in tracking $&pm4 deg at $&f4 MHz"
   let pmc = pm3
   if pm4 < pm3
     let pmc = pm4

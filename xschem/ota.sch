@@ -36,7 +36,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {pair, weak inversion} 445 40 0 0 0.2 0.2 {}
+T {pair, weak inversion, 3 uA} 445 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2 l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.08p ad=4.08p ps=25.36u pd=25.36u}
@@ -44,18 +44,18 @@ C {lab_pin.sym} 620 -30 0 1 {name=l13 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 580 0 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 30 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {pair, weak inversion} 645 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=ML1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {pair, weak inversion, 3 uA} 645 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=ML1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 820 30 0 1 {name=l17 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 820 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {load, 3 uA} 845 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=ML2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=ML2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 1020 30 0 1 {name=l21 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1020 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l33 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 20 330 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {sink, 20 uA} 45 340 0 0 0.2 0.2 {}
+T {sink, 18 units, 20 uA} 45 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M6 l=2u w=18u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.12p ad=6.12p ps=48.24u pd=48.24u}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 220 270 0 1 {name=l37 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 180 300 0 0 {name=l38 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 220 330 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 300 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {sink, 20 uA} 245 340 0 0 0.2 0.2 {}
+T {sink, 18 units, 20 uA} 245 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MC1 l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=8.04u pd=8.04u}
@@ -109,49 +109,49 @@ C {lab_pin.sym} 580 300 0 0 {name=l46 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 620 330 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 300 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {cmfb tail, 3 uA} 645 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MC3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MC3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 820 270 0 1 {name=l49 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 780 300 0 0 {name=l50 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 820 330 0 1 {name=l51 sig_type=std_logic lab=cta}
 C {lab_pin.sym} 820 300 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {sense outp} 845 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MC4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MC4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1020 270 0 1 {name=l53 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 980 300 0 0 {name=l54 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1020 330 0 1 {name=l55 sig_type=std_logic lab=cta}
 C {lab_pin.sym} 1020 300 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {reference vcm} 1045 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MC5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MC5 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1220 270 0 1 {name=l57 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1180 300 0 0 {name=l58 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1220 330 0 1 {name=l59 sig_type=std_logic lab=ctb}
 C {lab_pin.sym} 1220 300 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {sense outn} 1245 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MC6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MC6 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 1420 270 0 1 {name=l61 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 1380 300 0 0 {name=l62 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1420 330 0 1 {name=l63 sig_type=std_logic lab=ctb}
 C {lab_pin.sym} 1420 300 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {reference vcm} 1445 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MC7 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MC7 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 20 630 0 1 {name=l65 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} -20 600 0 0 {name=l66 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 20 570 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {cmfb diode, 3 uA} 45 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MC8 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MC8 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {lab_pin.sym} 220 630 0 1 {name=l69 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 180 600 0 0 {name=l70 sig_type=std_logic lab=cmref}
 C {lab_pin.sym} 220 570 0 1 {name=l71 sig_type=std_logic lab=vdd}
@@ -180,15 +180,15 @@ C {lab_pin.sym} 1220 570 0 1 {name=l81 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1180 600 0 0 {name=l82 sig_type=std_logic lab=rsti}
 C {lab_pin.sym} 1220 630 0 1 {name=l83 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1220 600 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {reset miller switch} 1245 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MS2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {reset miller switch, at output level} 1245 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MS2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=2.72p ad=2.72p ps=17.36u pd=17.36u}
 C {lab_pin.sym} 1420 630 0 1 {name=l85 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1380 600 0 0 {name=l86 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 1420 570 0 1 {name=l87 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1420 600 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {reset miller switch} 1445 640 0 0 0.2 0.2 {}
+T {reset miller switch, at output level} 1445 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MS3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -196,15 +196,15 @@ C {lab_pin.sym} 20 870 0 1 {name=l89 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 900 0 0 {name=l90 sig_type=std_logic lab=rsti}
 C {lab_pin.sym} 20 930 0 1 {name=l91 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 20 900 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {reset miller switch} 45 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MS4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {reset miller switch, at output level} 45 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MS4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=2.72p ad=2.72p ps=17.36u pd=17.36u}
 C {lab_pin.sym} 220 930 0 1 {name=l93 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 180 900 0 0 {name=l94 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 220 870 0 1 {name=l95 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 220 900 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {reset miller switch} 245 940 0 0 0.2 0.2 {}
+T {reset miller switch, at output level} 245 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MS5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 420 870 0 1 {name=l97 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 380 900 0 0 {name=l98 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 420 930 0 1 {name=l99 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 420 900 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {shorts idle miller} 445 940 0 0 0.2 0.2 {}
+T {shorts reset miller while tracking} 445 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MS6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 620 930 0 1 {name=l101 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 580 900 0 0 {name=l102 sig_type=std_logic lab=rsti}
 C {lab_pin.sym} 620 870 0 1 {name=l103 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 620 900 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {shorts idle miller} 645 940 0 0 0.2 0.2 {}
+T {shorts reset miller while tracking} 645 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MS7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 820 870 0 1 {name=l105 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 780 900 0 0 {name=l106 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 820 930 0 1 {name=l107 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 820 900 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {shorts idle miller} 845 940 0 0 0.2 0.2 {}
+T {shorts reset miller while tracking} 845 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=MS8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 1020 930 0 1 {name=l109 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 980 900 0 0 {name=l110 sig_type=std_logic lab=rsti}
 C {lab_pin.sym} 1020 870 0 1 {name=l111 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 1020 900 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {shorts idle miller} 1045 940 0 0 0.2 0.2 {}
+T {shorts reset miller while tracking} 1045 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
