@@ -1,0 +1,163 @@
+comparator bench: threshold, trim step and range, delay, supply currents
+
+* supplies and references
+Vddc vddc 0 {vdd}
+Vddb vddb 0 {vdd}
+Vdds vdds 0 {vdd}
+Vrp vrefp 0 {vrefp}
+Vrn vrefn 0 {vrefn}
+Vcm cm 0 {vcm}
+Iref vdds iref 2u
+Vms mode_sel 0 0
+
+Xbias iref vrefp vrefn mode_sel ref_upp ref_upn ref_dnp ref_dnn ib_ota ib_cmp1 ib_cmp2 vddb 0 bias
+
+* stand-ins for the other consumers: their ib diodes and the down comparator's reference pair
+Xota ib_ota ib_ota 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xcmp2 ib_cmp2 ib_cmp2 0 0 sg13_lv_nmos w=44u l=2u ng=44 m=1 as=7.82p ad=7.48p ps=61.64u pd=58.96u
+Xdnp 0 ref_dnp 0 0 sg13_lv_nmos w=20u l=4u ng=4 m=1 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+Xdnn 0 ref_dnn 0 0 sg13_lv_nmos w=20u l=4u ng=4 m=1 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+
+* residue drive, vd = 2 (vdp + vst) around vcm, 2 kOhm per side like the amplifier output
+Vdp xp cm dc 0
+Vst inp_s xp dc 0 pulse(-5m 1.15m 200n 1n 1n 10u 20u)
+Ein cm inn_s inp_s cm 1
+Rinp inp_s inp 2k
+Rinn inn_s inn 2k
+
+* static trim pins
+Vt4 t4 0 dc 0
+Vt3 t3 0 dc 0
+Vt2 t2 0 dc 0
+Vt1 t1 0 dc 0
+Vt0 t0 0 dc 0
+
+Xdut inp inn ref_upp ref_upn t4 t3 t2 t1 t0 out ib_cmp1 vddc 0 comparator
+
+* controller input as load
+Xldn 0 out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xldp vdds out vdds vdds sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.control
+save v(vddc) v(out) v(ref_upp) v(ref_upn) i(vddc) i(vddb) i(vrp)
+op
+let vh = v(vddc)
+let half = vh / 2
+let ref = 1000 * (v(ref_upp) - v(ref_upn))
+set ref_mv = $&ref
+set vhigh = $&vh
+set vhalf = $&half
+set failed = 0
+set maxstep = 0
+set first = 1
+
+* codes -15 to -0 with t4 low, then +0 to +15 with t4 high, which raises the threshold
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let sgn = floor($index / 16)
+  let mag = sgn * ($index - 16) + (1 - sgn) * (15 - $index)
+  let b3 = floor(mag / 8)
+  let b2 = floor(mag / 4) - 2 * floor(mag / 8)
+  let b1 = floor(mag / 2) - 2 * floor(mag / 4)
+  let b0 = mag - 2 * floor(mag / 2)
+  let v4 = sgn * $vhigh
+  let v3 = b3 * $vhigh
+  let v2 = b2 * $vhigh
+  let v1 = b1 * $vhigh
+  let v0 = b0 * $vhigh
+  alter vt4 dc = $&v4
+  alter vt3 dc = $&v3
+  alter vt2 dc = $&v2
+  alter vt1 dc = $&v1
+  alter vt0 dc = $&v0
+  dc vdp -20m 30m 0.1m
+  let coarse = 1
+  meas dc coarse when v(out)=$vhalf rise=1
+  if coarse > 0.5
+    set failed = 1
+    echo "no crossing at index $index"
+    let coarse = 0
+  end
+  let lo = coarse - 0.15m
+  let hi = coarse + 0.15m
+  dc vdp $&lo $&hi 1u
+  let fine = 1
+  meas dc fine when v(out)=$vhalf rise=1
+  if fine > 0.5
+    set failed = 1
+    echo "no fine crossing at index $index"
+    let fine = 0
+  end
+  let thr = 2000 * fine
+  let code = (2 * floor($index / 16) - 1) * abs(floor($index / 16) * ($index - 16) + (1 - floor($index / 16)) * (15 - $index))
+  echo "code $&code threshold $&thr mV"
+  if $first = 0
+    let step = abs(thr - $prev)
+    if step > $maxstep
+      set maxstep = $&step
+    end
+  end
+  set first = 0
+  set prev = $&thr
+  if $index = 0
+    set thr_m15 = $&thr
+  end
+  if $index = 31
+    set thr_p15 = $&thr
+  end
+  if $index = 15
+    set thr_zero = $&thr
+  end
+end
+
+* delay at trim 0, from 10 mV below the threshold to 2.3 mV above it
+alter vt4 dc = 0
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+let vset = $thr_zero / 2000
+alter vdp dc = $&vset
+tran 0.2n 700n
+let tout = 1
+meas tran tout when v(out)=$vhalf rise=1
+let icmp = 1
+let ibias = 1
+let iladder = 1
+meas tran icmp avg i(vddc) from=100n to=190n
+meas tran ibias avg i(vddb) from=100n to=190n
+meas tran iladder avg i(vrp) from=100n to=190n
+if tout > 0.5
+  set failed = 1
+  echo "no output edge"
+end
+let delay = (tout - 200.5n) * 1e9
+if tout < 200.5n
+  set failed = 1
+  echo "output switched before the step"
+end
+
+if $failed = 0
+  let up = $thr_p15 - $thr_zero
+  let down = $thr_zero - $thr_m15
+  let range = up
+  if down < up
+    let range = down
+  end
+  let offset = $thr_zero - $ref_mv
+  let icmpu = -1e6 * icmp
+  let ibiasu = -1e6 * ibias
+  let iladderu = -1e6 * iladder
+  echo "threshold_mv = $thr_zero"
+  echo "ref_mv = $ref_mv"
+  echo "offset_mv = $&offset"
+  echo "trim_step_mv = $maxstep"
+  echo "trim_range_up_mv = $&up"
+  echo "trim_range_down_mv = $&down"
+  echo "trim_range_mv = $&range"
+  echo "delay_ns = $&delay"
+  echo "i_comparator_ua = $&icmpu"
+  echo "i_bias_ua = $&ibiasu"
+  echo "i_ladder_ua = $&iladderu"
+end
+.endc
+.end
