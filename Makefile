@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all netlists rtl check signoff test function triangle-phases clean
+.PHONY: all netlists schematics rtl check signoff test function triangle-phases clean
 all: netlists rtl
 
 netlists: $(CELLS:%=build/%.spice)
@@ -15,6 +15,10 @@ build/%.spice: xschem/%.sch
 	@mkdir -p build $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# the schematics from their device tables in xschem/draw
+schematics:
+	for cell in $(CELLS); do $(PYTHON) xschem/draw/$$cell.py || exit 1; done
 
 rtl: build/controller_cosim.vvp
 
