@@ -21,7 +21,7 @@ vinput input 0 pwl(0 {0.5*lsb}
 binp inp_source 0 v = {vcm} + 0.5*v(input)
 binn inn_source 0 v = {vcm} - 0.5*v(input)
 
-.save v(input) v(park) v(xdut.xfrontend.outp) v(xdut.xfrontend.outn)
+.save v(input) v(park) v(vdd) v(xdut.xfrontend.outp) v(xdut.xfrontend.outn)
 .tran 5n {trefresh+4u}
 
 * the crossing instant is where the input passes the threshold
@@ -39,10 +39,7 @@ binn inn_source 0 v = {vcm} - 0.5*v(input)
 
 * the refresh parks the array, so the step into it is timed to its first settling
 * and must still be settled when the park edge comes
-.meas tran parked when v(park)={vdd/2} rise=1 from={trefresh}
 .meas tran settle_8refresh when par('(v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2')={0.5*lsb} fall=1 from={trefresh+edge}
-.meas tran residue_at_park find par('(v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2') at={parked-2n}
-.meas tran settled_at_park_lsb param='abs(residue_at_park/lsb-0.25)'
 
 .meas tran delay_6up_us param='1e6*(settle_6up-cross_6up)'
 .meas tran delay_6dn_us param='1e6*(settle_6dn-cross_6dn)'
@@ -51,4 +48,16 @@ binn inn_source 0 v = {vcm} - 0.5*v(input)
 .meas tran delay_8refresh_us param='1e6*(settle_8refresh-cross_8refresh)'
 .meas tran delay_6b_us param='max(delay_6up_us,delay_6dn_us)'
 .meas tran delay_8b_us param='max(max(delay_8up_us,delay_8dn_us),delay_8refresh_us)'
+
+.csparam trefresh={trefresh} lsb={lsb}
+.control
+run
+let half = vecmax(v(vdd))/2
+meas tran parked when v(park)=$&half rise=1 from=$&trefresh
+let residue = (v(xdut.xfrontend.outn) - v(xdut.xfrontend.outp))/2
+let before_park = parked - 2n
+meas tran residue_at_park find residue at=$&before_park
+let settled = abs(residue_at_park/lsb - 0.25)
+echo "settled_at_park_lsb = $&settled"
+.endc
 .end

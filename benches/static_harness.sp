@@ -28,38 +28,38 @@ vreset ota_rst 0 pwl(0 {vdd} {opened} {vdd} {opened+1n} 0)
 vpark park 0 pwl(0 {vdd} {opened+62.5n} {vdd} {opened+63.5n} 0)
 vmode mode_sel 0 {mode6*vdd}
 
-* code held by the bench
-vtherm0 therm0 0 {vdd*(floor(code/16) > 0 ? 1 : 0)}
-vtherm1 therm1 0 {vdd*(floor(code/16) > 1 ? 1 : 0)}
-vtherm2 therm2 0 {vdd*(floor(code/16) > 2 ? 1 : 0)}
-vtherm3 therm3 0 {vdd*(floor(code/16) > 3 ? 1 : 0)}
-vtherm4 therm4 0 {vdd*(floor(code/16) > 4 ? 1 : 0)}
-vtherm5 therm5 0 {vdd*(floor(code/16) > 5 ? 1 : 0)}
-vtherm6 therm6 0 {vdd*(floor(code/16) > 6 ? 1 : 0)}
-vtherm7 therm7 0 {vdd*(floor(code/16) > 7 ? 1 : 0)}
-vtherm8 therm8 0 {vdd*(floor(code/16) > 8 ? 1 : 0)}
-vtherm9 therm9 0 {vdd*(floor(code/16) > 9 ? 1 : 0)}
-vtherm10 therm10 0 {vdd*(floor(code/16) > 10 ? 1 : 0)}
-vtherm11 therm11 0 {vdd*(floor(code/16) > 11 ? 1 : 0)}
-vtherm12 therm12 0 {vdd*(floor(code/16) > 12 ? 1 : 0)}
-vtherm13 therm13 0 {vdd*(floor(code/16) > 13 ? 1 : 0)}
-vtherm14 therm14 0 {vdd*(floor(code/16) > 14 ? 1 : 0)}
-vfine0 fine0 0 {vdd*(code-16*floor(code/16) == 0 ? 1 : 0)}
-vfine1 fine1 0 {vdd*(code-16*floor(code/16) == 1 ? 1 : 0)}
-vfine2 fine2 0 {vdd*(code-16*floor(code/16) == 2 ? 1 : 0)}
-vfine3 fine3 0 {vdd*(code-16*floor(code/16) == 3 ? 1 : 0)}
-vfine4 fine4 0 {vdd*(code-16*floor(code/16) == 4 ? 1 : 0)}
-vfine5 fine5 0 {vdd*(code-16*floor(code/16) == 5 ? 1 : 0)}
-vfine6 fine6 0 {vdd*(code-16*floor(code/16) == 6 ? 1 : 0)}
-vfine7 fine7 0 {vdd*(code-16*floor(code/16) == 7 ? 1 : 0)}
-vfine8 fine8 0 {vdd*(code-16*floor(code/16) == 8 ? 1 : 0)}
-vfine9 fine9 0 {vdd*(code-16*floor(code/16) == 9 ? 1 : 0)}
-vfine10 fine10 0 {vdd*(code-16*floor(code/16) == 10 ? 1 : 0)}
-vfine11 fine11 0 {vdd*(code-16*floor(code/16) == 11 ? 1 : 0)}
-vfine12 fine12 0 {vdd*(code-16*floor(code/16) == 12 ? 1 : 0)}
-vfine13 fine13 0 {vdd*(code-16*floor(code/16) == 13 ? 1 : 0)}
-vfine14 fine14 0 {vdd*(code-16*floor(code/16) == 14 ? 1 : 0)}
-vfine15 fine15 0 {vdd*(code-16*floor(code/16) == 15 ? 1 : 0)}
+* mid-scale while parked, then the code held by the bench
+vtherm0 therm0 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 0 ? 1 : 0)})
+vtherm1 therm1 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 1 ? 1 : 0)})
+vtherm2 therm2 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 2 ? 1 : 0)})
+vtherm3 therm3 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 3 ? 1 : 0)})
+vtherm4 therm4 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 4 ? 1 : 0)})
+vtherm5 therm5 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 5 ? 1 : 0)})
+vtherm6 therm6 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 6 ? 1 : 0)})
+vtherm7 therm7 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 7 ? 1 : 0)})
+vtherm8 therm8 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 8 ? 1 : 0)})
+vtherm9 therm9 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 9 ? 1 : 0)})
+vtherm10 therm10 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 10 ? 1 : 0)})
+vtherm11 therm11 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 11 ? 1 : 0)})
+vtherm12 therm12 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 12 ? 1 : 0)})
+vtherm13 therm13 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 13 ? 1 : 0)})
+vtherm14 therm14 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 14 ? 1 : 0)})
+vfine0 fine0 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 0 ? 1 : 0)})
+vfine1 fine1 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 1 ? 1 : 0)})
+vfine2 fine2 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 2 ? 1 : 0)})
+vfine3 fine3 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 3 ? 1 : 0)})
+vfine4 fine4 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 4 ? 1 : 0)})
+vfine5 fine5 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 5 ? 1 : 0)})
+vfine6 fine6 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 6 ? 1 : 0)})
+vfine7 fine7 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 7 ? 1 : 0)})
+vfine8 fine8 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 8 ? 1 : 0)})
+vfine9 fine9 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 9 ? 1 : 0)})
+vfine10 fine10 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 10 ? 1 : 0)})
+vfine11 fine11 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 11 ? 1 : 0)})
+vfine12 fine12 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 12 ? 1 : 0)})
+vfine13 fine13 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 13 ? 1 : 0)})
+vfine14 fine14 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 14 ? 1 : 0)})
+vfine15 fine15 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 15 ? 1 : 0)})
 
 * trim pins held by the bench
 vtrim_up4 trim_up4 0 {tu4*vdd}

@@ -4,7 +4,9 @@ The search runs at 27 C and 1.2 V on the corner's process: the untrimmed thresho
 code 128, then the thresholds with both trims at +15, which give each trim's polarity,
 range and mean step. The chosen codes are then held while the
 thresholds at codes 4, 128 and 252 are taken at the corner itself. The trim step is the
-largest change between adjacent trim codes of a comparator, swept in DC at the corner.
+largest change between adjacent trim codes of a comparator, swept in DC at the corner by
+the comparator bench. That bench holds its own comparator, so its mismatch is a draw of
+the same seed on another instance, not the front end's comparators.
 """
 
 import os
@@ -30,6 +32,24 @@ def header(temp, vdd):
     text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
     text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
     return text
+
+
+def flattened(path, seen=()):
+    """A deck file with the project's .include lines read in, each relative to its own file.
+
+    ngspice looks an included name up along its source path first, where a bench of the same
+    name can shadow the cell file, so the files are read in here.
+    """
+    lines = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if match and not match[1].startswith("/"):
+            included = (path.parent / match[1]).resolve()
+            if included not in seen:
+                lines.append(flattened(included, (*seen, included)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
 
 
 def trim_bits(prefix, value):
@@ -68,7 +88,7 @@ def thresholds(name, temp, vdd, code, trim_up, trim_down):
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         f".param code={code} mode6=0",
         f".param {trim_bits('tu', trim_up)} {trim_bits('td', trim_down)}",
-        f'.include "{ROOT}/benches/threshold.sp"',
+        flattened(ROOT / "benches" / "threshold.sp"),
     ])
     values = simulate(name, body, ["up_error_mv", "dn_error_mv"])
     # input-referred, in mV, against the ideal level of each threshold
@@ -76,13 +96,12 @@ def thresholds(name, temp, vdd, code, trim_up, trim_down):
 
 
 def trim_steps(name, temp, vdd):
-    body = "\n".join([
-        header(temp, vdd),
-        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        f'.include "{ROOT}/benches/trim_step.sp"',
-    ])
-    values = simulate(name, body, ["largest_step_mv"])
-    return values["largest_step_mv"] / GAIN
+    """The comparator bench's sweep of all 32 trim codes, referred to the converter input."""
+    deck = (ROOT / "benches" / "comparator.sp").read_text().split("\n", 1)[1]
+    deck = re.sub(r"(?m)^\.end\s*$", "", deck)
+    body = "\n".join([header(temp, vdd), f'.include "{os.environ["SIGNOFF_NETLIST"]}"', deck])
+    values = simulate(name, body, ["trim_step_mv"])
+    return values["trim_step_mv"] / GAIN
 
 
 def choose(offset, shifted):

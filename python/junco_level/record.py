@@ -98,6 +98,26 @@ def read_vcd(path, names):
     return samples
 
 
+def rising_edges(path, name):
+    """Times at which a one-bit signal of a VCD rises."""
+    text = open(path).read()
+    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    ident = re.search(rf"\$var\s+\S+\s+1\s+(\S+)\s+{re.escape(name)}\s+\$end", text)
+    if not scale or not ident:
+        raise RecordError(f"{path} has no signal {name}")
+    unit = int(scale[1]) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale[2]]
+    edges, time, value = [], 0.0, "0"
+    for line in text.split("$enddefinitions", 1)[1].split("\n"):
+        line = line.strip()
+        if line.startswith("#"):
+            time = int(line[1:]) * unit
+        elif line[1:] == ident[1] and line[0] in "01":
+            if line[0] == "1" and value != "1":
+                edges.append(time)
+            value = line[0]
+    return edges
+
+
 def read_wave(path):
     """Time and differential input from ngspice's wrdata (two columns, or pairs of columns)."""
     times, values = [], []
@@ -145,32 +165,32 @@ def ideal_record(times, values, bits, start_code, start_time=None, tolerance=2.3
         t0, t1, v0, v1 = times[index - 1], times[index], values[index - 1], values[index]
         if t1 <= start_time:
             continue
-        moved = True
-        while moved:
-            moved = False
+        if t0 < start_time:
+            v0, t0 = v0 + (v1 - v0) * (start_time - t0) / (t1 - t0), start_time
+        while True:
             up_level = level(code + step) if code + step <= top else math.inf
             down_level = level(code - step) if code - step >= 0 else -math.inf
-            if v1 > v0:
-                if near_up is None and v1 >= up_level - tolerance:
-                    near_up = _cross(t0, v0, t1, v1, max(v0, up_level - tolerance))
-                if v1 >= up_level and v0 < up_level:
-                    when = _cross(t0, v0, t1, v1, up_level)
-                    code += step
-                    crossings.append(Crossing(when, near_up if near_up is not None else when, code, True))
-                    near_up = near_down = None
-                    t0, v0, moved = when, up_level, True
-            elif v1 < v0:
-                if near_down is None and v1 <= down_level + tolerance:
-                    near_down = _cross(t0, v0, t1, v1, min(v0, down_level + tolerance))
-                if v1 <= down_level and v0 > down_level:
-                    when = _cross(t0, v0, t1, v1, down_level)
-                    code -= step
-                    crossings.append(Crossing(when, near_down if near_down is not None else when, code, False))
-                    near_up = near_down = None
-                    t0, v0, moved = when, down_level, True
-        if v1 < level(code + step) - tolerance if code + step <= top else False:
+            if near_up is None and max(v0, v1) >= up_level - tolerance:
+                near_up = t0 if v0 >= up_level - tolerance else _cross(t0, v0, t1, v1, up_level - tolerance)
+            if near_down is None and min(v0, v1) <= down_level + tolerance:
+                near_down = t0 if v0 <= down_level + tolerance else _cross(t0, v0, t1, v1, down_level + tolerance)
+            # an input already past a level crosses it at once
+            if v1 >= up_level or v0 >= up_level:
+                when = t0 if v0 >= up_level else _cross(t0, v0, t1, v1, up_level)
+                code += step
+                crossings.append(Crossing(when, near_up, code, True))
+            elif v1 <= down_level or v0 <= down_level:
+                when = t0 if v0 <= down_level else _cross(t0, v0, t1, v1, down_level)
+                code -= step
+                crossings.append(Crossing(when, near_down, code, False))
+            else:
+                break
+            near_up = near_down = None
+            t0, v0 = when, v0 if when == t0 else (up_level if crossings[-1].up else down_level)
+        # a level left behind by more than the tolerance is no longer near
+        if code + step <= top and v1 < level(code + step) - tolerance:
             near_up = None
-        if v1 > level(code - step) + tolerance if code - step >= 0 else False:
+        if code - step >= 0 and v1 > level(code - step) + tolerance:
             near_down = None
     return crossings
 
@@ -288,6 +308,7 @@ def main(argv=None):
     parser.add_argument("--from-us", type=float, required=True, help="start of the comparison")
     parser.add_argument("--prefix", default="", help="prefix for the printed figures")
     parser.add_argument("--names", default="", help="signal names, as key=name,key=name")
+    parser.add_argument("--park", default="", help="the park signal, to count refreshes in the comparison")
     arguments = parser.parse_args(argv)
     names = dict(pair.split("=", 1) for pair in arguments.names.split(",") if pair)
     try:
@@ -298,6 +319,14 @@ def main(argv=None):
     for line in result.misses:
         print(f"note: {line}")
     prefix = arguments.prefix
+    if arguments.park:
+        try:
+            edges = rising_edges(arguments.vcd, arguments.park)
+        except RecordError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        refreshes = [time for time in edges if time >= arguments.from_us * 1e-6]
+        print(f"{prefix}refreshes = {len(refreshes)}")
     print(f"{prefix}crossings = {result.crossings}")
     print(f"{prefix}samples = {result.samples}")
     print(f"{prefix}missed = {result.missed}")

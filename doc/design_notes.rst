@@ -1,0 +1,115 @@
+Design notes
+============
+
+Each note records a design failure met while building the converter, with its cause and
+the fix that was kept. Figures come from schematic simulations at the corner named.
+
+Controller and co-simulation
+----------------------------
+
+Co-simulation hung on a wide output vector
+   ngspice's Icarus bridge (d_cosim with ``simulation="ivlng"``) stopped at the first time
+   point whenever a port was wider than 32 bits. The controller has 53 output pins, so the
+   wrapper ``controller_cosim`` keeps one input vector and splits the outputs into two
+   vectors of 32 and 21 bits. A second bridge instance loading its own copy of the
+   controller crashed ngspice, because Icarus runs one simulation a process.
+
+Delta-t error of nearly one period from truncation
+   Counting whole 1 us ticks between samples loses up to a tick at each end, so a delay
+   difference of a few tens of nanoseconds between an up and a down threshold already
+   gives an error above one period. dt is now the clock count since the previous sample,
+   rounded to ticks with the remainder carried to later samples, and never more than five
+   clocks (5/8 tick) away from the clock count. The remainder is held within 60 clocks, so
+   a strictly periodic input whose intervals never let it repay costs a bounded offset in
+   the summed time rather than a wrap.
+
+A refresh that starts on a sample parks an unsettled array
+   Started on the edge that registers a sample, a refresh moved the array to mid-scale
+   before it had settled at the new code, so the loop delay of that sample grew past
+   1 us. The periodic refresh now starts two clocks after the sample, when the array has
+   settled.
+
+Blanking after a refresh shorter than the recovery
+   Two clocks after the return left about 250 ns for the array, C_IN and the comparators
+   to recover from the kick of the return, less than the settling and comparator delay
+   together. The comparators are now ignored for four clocks after the return.
+
+Reset leakage after a long walk
+   During the power-up walk the residue is large, so the open reset devices see large
+   drain voltages. The reset switch is a T-switch whose middle node is held at vcm while
+   open, and the controller runs a refresh 16 clocks after any run of 16 or more closely
+   spaced steps in one direction ends, and after over-range.
+
+Analog blocks
+-------------
+
+Reversed PMOS pins in drawn schematics
+   The kit's PMOS symbol has its source at the top. The first comparator netlist put the
+   PMOS drains on vdd. The generator now places the PMOS pins from the symbol itself.
+
+Floating plate of the switched Miller capacitor
+   With rst low the free plate of the extra Miller capacitor floated and the operating
+   point failed. A small transmission gate now shorts that capacitor across while
+   tracking, which adds no load.
+
+Miller switch that barely conducted
+   Placed at the first-stage output (0.53 V at slow_cold), the switch of the extra Miller
+   capacitance hardly turned on and the reset loop crossed at 11 MHz with 55 degrees. The
+   switch sits on the output side (about 0.7 V), where its PMOS conducts.
+
+Wide single-finger PMOS
+   A 24 um single-finger PMOS showed a threshold of 0.73 V against 0.60 V for narrow
+   devices at ss and -40 C, which put the reset switch at 7.5 kOhm. Wide devices are built
+   from fingers of about 4 um.
+
+Second-stage current high from channel-length modulation
+   The sinks of the OTA's second stage gave 23 to 25 uA instead of 20 uA because their
+   drains sit at 0.7 V against the 0.33 V diode. They are now 2 um long, 18 units.
+
+CMFB pair in triode at slow_hot
+   The CMFB pair entered triode and left 12 mV of output common-mode error. The PMOS diode
+   and loads are 8u/2u and the pair 4u/2u.
+
+Charge injection of the reset switch
+   PMOS channel charge put 24 mV on the summing-node common mode at fast_hot. Half-size
+   dummies on the opposite phase bring it to 18.7 mV, and 1.7 mV at slow_cold.
+
+Summing-node leakage at 105 C
+   The reset switch leaked 0.84 nA into each summing node at fast_hot. The devices facing
+   the summing node are now narrow (18 um PMOS) and those facing the output wide (64 um),
+   which gives 0.54 nA. This is common mode, so only its imbalance between the sides
+   reaches the residue.
+
+Comparator bias from narrow fingers
+   The comparator tails ran at 10 uA instead of 4 uA because the bias diode was made of
+   1 um fingers and the tails of single 28 um fingers. Every device mirrored from ib is now
+   built from the same 2u/4u finger.
+
+Trim step over 2 mV at 105 C
+   With a 28-unit bias diode the trim step was 2.0 mV at the comparator input at typ, and
+   1u/2u units gave 2.05 to 2.24 mV under mismatch where segments change. A 44-unit diode
+   with 2u/4u units, which halves the unit mismatch, keeps the largest step at 1.63 mV at
+   the comparator input (0.82 mV at the converter input) at fast_hot.
+
+Systematic offset of the comparator's gain stage
+   A 4u/0.5u gain device gave 1.65 mV of systematic offset and a matched 16u/2u one a
+   150 ns delay. 8u/1u gives 0.9 mV and 71 ns.
+
+Benches
+-------
+
+A front-end bench held its code through the refresh
+   The threshold bench first held the array at its code while parked, so at the return
+   only C_IN moved and the code lost its reference. Far from mid-scale (code 4) the
+   residue left the comparators' range and no threshold was found. The bench now parks
+   the array on mid-scale as the controller does, and moves it to the code on the return.
+
+Bench file that shadowed a cell file
+   ngspice looks an included name up along its source path first, so ``.include cdac.sp``
+   in the top level found the passive DAC bench of the same name. The trim command reads
+   the project's includes in itself, each relative to its own file.
+
+Measure results used inside the control section
+   A ``.meas`` result is not a control-section vector, so a measure that used it failed and
+   ngspice then ran the analysis a second time with the co-simulation already spent. Such
+   measures are now made in the control section, with ``.csparam`` for the deck's times.
