@@ -10,7 +10,7 @@ junco-level droop, 200 us of idle input after a refresh with the residue at the 
 vinput input 0 {0.9*lsb}
 
 .save v(xdut.xfrontend.outp) v(xdut.xfrontend.outn)
-.tran 20n {opened+205u}
+.tran 20n {opened+205u} 0 200n
 
 .meas tran residue_start find par('(v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2') at={opened+3u}
 .meas tran residue_end find par('(v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2') at={opened+203u}

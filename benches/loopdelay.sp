@@ -24,40 +24,57 @@ binn inn_source 0 v = {vcm} - 0.5*v(input)
 .save v(input) v(park) v(vdd) v(xdut.xfrontend.outp) v(xdut.xfrontend.outn)
 .tran 5n {trefresh+4u}
 
+.csparam t6up={t6up} t6dn={t6dn} t8up={t8up} t8dn={t8dn} trefresh={trefresh} lsb={lsb} lsb6={lsb6} edge={edge}
+.control
+run
+let residue = (v(xdut.xfrontend.outn) - v(xdut.xfrontend.outp))/2
+let half = vecmax(v(vdd))/2
+
 * the crossing instant is where the input passes the threshold
-.meas tran cross_6up when v(input)={lsb6} rise=1 from={t6up}
-.meas tran cross_6dn when v(input)=0 fall=1 from={t6dn}
-.meas tran cross_8up when v(input)={lsb} rise=1 from={t8up}
-.meas tran cross_8dn when v(input)=0 fall=1 from={t8dn}
-.meas tran cross_8refresh when v(input)={lsb} rise=1 from={trefresh}
+let zero = 0
+meas tran cross_6up when v(input)=$&lsb6 rise=1 from=$&t6up
+meas tran cross_6dn when v(input)=$&zero fall=1 from=$&t6dn
+meas tran cross_8up when v(input)=$&lsb rise=1 from=$&t8up
+meas tran cross_8dn when v(input)=$&zero fall=1 from=$&t8dn
+meas tran cross_8refresh when v(input)=$&lsb rise=1 from=$&trefresh
 
 * settled within 0.25 LSB of the new level, input-referred residue (outn - outp)/2
-.meas tran settle_6up when par('(v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2')={0.5*lsb6} fall=last from={t6up} to={t6dn}
-.meas tran settle_6dn when par('(v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2')={-0.5*lsb6} rise=last from={t6dn} to={t6dn+3.5u}
-.meas tran settle_8up when par('(v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2')={0.5*lsb} fall=last from={t8up} to={t8dn}
-.meas tran settle_8dn when par('(v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2')={-0.5*lsb} rise=last from={t8dn} to={t8dn+3.5u}
+let band6 = 0.5*lsb6
+let band6n = -0.5*lsb6
+let band8 = 0.5*lsb
+let band8n = -0.5*lsb
+let end_6dn = t6dn + 3.5u
+let end_8dn = t8dn + 3.5u
+let after_refresh_step = trefresh + edge
+meas tran settle_6up when residue=$&band6 fall=last from=$&t6up to=$&t6dn
+meas tran settle_6dn when residue=$&band6n rise=last from=$&t6dn to=$&end_6dn
+meas tran settle_8up when residue=$&band8 fall=last from=$&t8up to=$&t8dn
+meas tran settle_8dn when residue=$&band8n rise=last from=$&t8dn to=$&end_8dn
 
 * the refresh parks the array, so the step into it is timed to its first settling
 * and must still be settled when the park edge comes
-.meas tran settle_8refresh when par('(v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2')={0.5*lsb} fall=1 from={trefresh+edge}
-
-.meas tran delay_6up_us param='1e6*(settle_6up-cross_6up)'
-.meas tran delay_6dn_us param='1e6*(settle_6dn-cross_6dn)'
-.meas tran delay_8up_us param='1e6*(settle_8up-cross_8up)'
-.meas tran delay_8dn_us param='1e6*(settle_8dn-cross_8dn)'
-.meas tran delay_8refresh_us param='1e6*(settle_8refresh-cross_8refresh)'
-.meas tran delay_6b_us param='max(delay_6up_us,delay_6dn_us)'
-.meas tran delay_8b_us param='max(max(delay_8up_us,delay_8dn_us),delay_8refresh_us)'
-
-.csparam trefresh={trefresh} lsb={lsb}
-.control
-run
-let half = vecmax(v(vdd))/2
+meas tran settle_8refresh when residue=$&band8 fall=1 from=$&after_refresh_step
 meas tran parked when v(park)=$&half rise=1 from=$&trefresh
-let residue = (v(xdut.xfrontend.outn) - v(xdut.xfrontend.outp))/2
 let before_park = parked - 2n
 meas tran residue_at_park find residue at=$&before_park
+
+let delay_6up = 1e6*(settle_6up - cross_6up)
+let delay_6dn = 1e6*(settle_6dn - cross_6dn)
+let delay_8up = 1e6*(settle_8up - cross_8up)
+let delay_8dn = 1e6*(settle_8dn - cross_8dn)
+let delay_8refresh = 1e6*(settle_8refresh - cross_8refresh)
+* larger of two as (a + b + |a - b|)/2
+let delay_6b = (delay_6up + delay_6dn + abs(delay_6up - delay_6dn))/2
+let delay_8step = (delay_8up + delay_8dn + abs(delay_8up - delay_8dn))/2
+let delay_8b = (delay_8step + delay_8refresh + abs(delay_8step - delay_8refresh))/2
 let settled = abs(residue_at_park/lsb - 0.25)
+echo "delay_6up_us = $&delay_6up"
+echo "delay_6dn_us = $&delay_6dn"
+echo "delay_8up_us = $&delay_8up"
+echo "delay_8dn_us = $&delay_8dn"
+echo "delay_8refresh_us = $&delay_8refresh"
+echo "delay_6b_us = $&delay_6b"
+echo "delay_8b_us = $&delay_8b"
 echo "settled_at_park_lsb = $&settled"
 .endc
 .end
