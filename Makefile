@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics rtl check signoff test function triangle-phases clean
+.PHONY: all netlists schematics rtl setup check test function triangle-phases clean
 all: netlists rtl
 
 netlists: $(CELLS:%=build/%.spice)
@@ -26,19 +26,28 @@ build/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
 
+setup:
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+
 # the test command: every configuration signed off, the measurement's own tests, the open items
-check: all
+check: setup all
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
 	PYTHONPATH=python $(PYTHON) -m pytest -q || status=1; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test:
+test: setup
 	PYTHONPATH=python $(PYTHON) -m pytest -q
 
 # the whole converter at typical, with its codes and delta-t
 function: all
 	signoff sim signoff/junco.toml function --corner typ --out build/function -j 1
 	PYTHONPATH=python $(PYTHON) -m junco_level.listing build/function
+
+# the triangle started at eight phases across one timer tick, at typical
+triangle-phases: all
+	signoff sim signoff/junco.toml triangle --corner typ --out build/triangle-phases -j $(JOBS) \
+	  --at phase=0,125n,250n,375n,500n,625n,750n,875n
 
 clean:
 	rm -rf build

@@ -76,5 +76,6 @@ echo "delay_8refresh_us = $&delay_8refresh"
 echo "delay_6b_us = $&delay_6b"
 echo "delay_8b_us = $&delay_8b"
 echo "settled_at_park_lsb = $&settled"
+rusage time
 .endc
 .end

@@ -33,5 +33,6 @@ echo "sum_cm_error_mv = $&sum_cm_error"
 let input = v(inp_source) - v(inn_source)
 wrdata input.txt input
 eprvcd d_park d_ota_rst valid dir code7 code6 code5 code4 code3 code2 code1 code0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 > record.vcd
+rusage time
 .endc
 .end

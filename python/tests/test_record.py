@@ -135,3 +135,20 @@ def test_garbled_wave_fails(tmp_path):
 def test_command_line_reports_error(capsys):
     assert record.main(["--vcd", "absent.vcd", "--wave", str(WAVE), "--bits", "8", "--from-us", "1"]) == 2
     assert "error: cannot read the record" in capsys.readouterr().err
+
+
+def test_input_already_past_levels_crosses_at_once():
+    times, values = [0.0, 10e-6], [10.2 * record.LSB_8BIT, 10.2 * record.LSB_8BIT]
+    crossings = record.ideal_record(times, values, 8, 128, 1e-6)
+    assert [crossing.code for crossing in crossings] == list(range(129, 139))
+    assert all(crossing.time == pytest.approx(1e-6) for crossing in crossings)
+
+
+def test_park_edges_are_counted(tmp_path):
+    text = (CASES / "ramp_8bit.vcd").read_text()
+    text = text.replace("$enddefinitions", "$var wire 1 ~ d_park $end\n$enddefinitions", 1)
+    text = text.replace("#20725", "1~\n#20725", 1).replace("#30725", "0~\n#30725", 1)
+    (tmp_path / "park.vcd").write_text(text)
+    assert record.rising_edges(tmp_path / "park.vcd", "d_park") == pytest.approx([20.6e-6])
+    with pytest.raises(record.RecordError, match="no signal"):
+        record.rising_edges(tmp_path / "park.vcd", "absent")
