@@ -1,5 +1,3 @@
-* whole-converter harness: supply ramp, references, clock, controller and bridges
-
 * supply ramp through the package
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.5

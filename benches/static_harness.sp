@@ -1,5 +1,3 @@
-* front end under static controls: a refresh from the bench, then a fixed code
-
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 csupply vdd 0 200p

@@ -1,7 +1,3 @@
-* window thresholds of the front end at one code: a refresh, then a slow triangle
-* through both thresholds, each threshold taken halfway between its rising and falling
-* toggles so that the comparators' delay cancels
-
 .include ../spice/junco_level.sp
 .include static_harness.sp
 
@@ -12,6 +8,8 @@ vinput input 0 pwl(0 {level-travel} {rising} {level-travel} {peak} {level+travel
 .save v(input) v(up) v(dn)
 .tran 10n {falling+0.3u}
 
+* each threshold is taken halfway between its rising and falling toggles, so that
+* the comparators' delay cancels
 .meas tran up_on find v(input) when v(up)={vdd/2} rise=1 from={rising} to={peak}
 .meas tran up_off find v(input) when v(up)={vdd/2} fall=1 from={peak} to={falling+0.3u}
 .meas tran dn_off find v(input) when v(dn)={vdd/2} fall=1 from={rising} to={peak}

@@ -1,13 +1,4 @@
-"""Trim search and trimmed window thresholds for one corner and mismatch sample.
-
-The search runs at 27 C and 1.2 V on the corner's process: the untrimmed thresholds at
-code 128, then the thresholds with both trims at +15, which give each trim's polarity,
-range and mean step. The chosen codes are then held while the
-thresholds at codes 4, 128 and 252 are taken at the corner itself. The trim step is the
-largest change between adjacent trim codes of a comparator, swept in DC at the corner by
-the comparator bench. That bench holds its own comparator, so its mismatch is a draw of
-the same seed on another instance, not the front end's comparators.
-"""
+"""Trim search and trimmed window thresholds for one corner and mismatch sample."""
 
 import os
 import re
@@ -118,6 +109,12 @@ def choose(offset, shifted):
 
 
 def main():
+    """Search at 27 C and 1.2 V on the corner's process, then hold the trim at the corner.
+
+    The search takes the untrimmed thresholds at code 128 and the thresholds with both trims
+    at +15. The chosen codes are then held while the thresholds at codes 4, 128 and 252 are
+    taken at the corner itself.
+    """
     corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     up0, down0 = thresholds("search_untrimmed", SEARCH_TEMP, SEARCH_VDD, 128, 0, 0)
     up_full, down_full = thresholds("search_full", SEARCH_TEMP, SEARCH_VDD, 128, FULL_TRIM, FULL_TRIM)

@@ -67,6 +67,8 @@ module controller (
   logic [1:0]  start_delay;
   logic [4:0]  quiet;
 
+  logic mode_change, walk_done, refresh_due, refresh_start;
+
   // sample decision
   logic [7:0] top;
   logic at_top, at_bottom, up_seen, dn_seen, step_up, step_dn;
@@ -77,13 +79,14 @@ module controller (
   assign top       = step6 ? 8'd252 : 8'd255;
   assign at_top    = level >= top;
   assign at_bottom = level == 8'd0;
-  assign up_seen   = up_sync && !dn_sync && blank == 0 && !refreshing;
-  assign dn_seen   = dn_sync && !up_sync && blank == 0 && !refreshing;
+  // a crossing on the edge that starts a refresh is taken after it
+  assign up_seen   = up_sync && !dn_sync && blank == 0 && !refreshing && !refresh_start;
+  assign dn_seen   = dn_sync && !up_sync && blank == 0 && !refreshing && !refresh_start;
   assign step_up   = up_seen && !at_top;
   assign step_dn   = dn_seen && !at_bottom;
   assign interval  = {1'b0, since} + 13'd1;
   assign total     = $signed({1'b0, interval}) + carry;
-  assign keep_alive = !step_up && !step_dn && !refreshing && total >= KeepAliveClocks;
+  assign keep_alive = !step_up && !step_dn && !refreshing && !refresh_start && total >= KeepAliveClocks;
   assign sample    = step_up || step_dn || keep_alive;
 
   // dt rounding with carried remainder
@@ -102,7 +105,6 @@ module controller (
   endfunction
 
   // refresh triggers
-  logic mode_change, walk_done, refresh_due, refresh_start;
 
   assign mode_change = mode_sync[1] != step6;
   assign walk_done   = walk_armed && quiet >= WalkIdle && !overrange;

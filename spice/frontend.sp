@@ -1,5 +1,3 @@
-* junco-level analog front end
-
 .subckt frontend vinp vinn vrefp vrefn vcm iref
 + trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 trim_dn4 trim_dn3 trim_dn2 trim_dn1 trim_dn0
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14

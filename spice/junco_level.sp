@@ -1,5 +1,3 @@
-* junco-level, analog top with the controller's pins
-
 .include frontend.sp
 .include cdac.sp
 
