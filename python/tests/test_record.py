@@ -64,25 +64,24 @@ def shifted(samples, changes):
     return [dataclasses.replace(sample, **changes[index]) if index in changes else sample for index, sample in enumerate(samples)]
 
 
-@pytest.mark.parametrize("order", [(3, 9), (9, 3)])
-def test_worst_dt_error_in_either_order(order):
+def compare_altered(field, order, small, large):
+    """The ramp record with one field of two samples raised, the smaller change at order[0]."""
     samples = record.read_vcd(CASES / "ramp_8bit.vcd", {})
     times, values = record.read_wave(WAVE)
     crossings = record.ideal_record(times, values, 8, 128, 1e-6)
     first, second = order
-    wrong = shifted(samples, {first: {"dt": samples[first].dt + 2}, second: {"dt": samples[second].dt + 5}})
-    result = record.compare(crossings, wrong, 8, 1e-6, times[-1])
-    assert result.dt_error_periods == pytest.approx(5, abs=0.01)
+    changes = {first: {field: getattr(samples[first], field) + small}, second: {field: getattr(samples[second], field) + large}}
+    return record.compare(crossings, shifted(samples, changes), 8, 1e-6, times[-1])
+
+
+@pytest.mark.parametrize("order", [(3, 9), (9, 3)])
+def test_worst_dt_error_in_either_order(order):
+    assert compare_altered("dt", order, 2, 5).dt_error_periods == pytest.approx(5, abs=0.01)
 
 
 @pytest.mark.parametrize("order", [(3, 8), (8, 3)])
 def test_worst_code_error_in_either_order(order):
-    samples = record.read_vcd(CASES / "ramp_8bit.vcd", {})
-    times, values = record.read_wave(WAVE)
-    crossings = record.ideal_record(times, values, 8, 128, 1e-6)
-    first, second = order
-    wrong = shifted(samples, {first: {"code": samples[first].code + 2}, second: {"code": samples[second].code + 5}})
-    result = record.compare(crossings, wrong, 8, 1e-6, times[-1])
+    result = compare_altered("code", order, 2, 5)
     assert result.code_error_lsb == 5
     assert (result.missed, result.extra) == (2, 2)
 
