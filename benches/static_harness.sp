@@ -1,4 +1,5 @@
-vsupply supply 0 {vdd}
+* the supply ramps from zero, so the operating point at the start is the trivial one
+vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 0.5
 csupply vdd 0 200p
 

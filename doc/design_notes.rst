@@ -104,6 +104,14 @@ A front-end bench held its code through the refresh
    residue left the comparators' range and no threshold was found. The bench now parks
    the array on mid-scale as the controller does, and moves it to the code on the return.
 
+Operating point of the front-end benches
+   With the supply present from the start, the operating point of the front end failed for
+   one mismatch sample at slow_cold and code 252, and ngspice's transient fallback stopped
+   on a small time step. The front-end harness now ramps the supply from zero over 1 us,
+   as the whole-converter harness does, so the operating point at the start is the trivial
+   one. The droop bench also limits its time step to 200 ns, since a 4 us step across the
+   return from the refresh stopped it at slow_cold.
+
 Bench file that shadowed a cell file
    ngspice looks an included name up along its source path first, so ``.include cdac.sp``
    in the top level found the passive DAC bench of the same name. The trim command reads
@@ -113,3 +121,13 @@ Measure results used inside the control section
    A ``.meas`` result is not a control-section vector, so a measure that used it failed and
    ngspice then ran the analysis a second time with the co-simulation already spent. Such
    measures are now made in the control section, with ``.csparam`` for the deck's times.
+
+Simulation time
+---------------
+
+ngspice prints the analysis time of each whole-converter deck (``rusage time``), on one
+thread. In the CI run of ``make check`` on 8 cores, with eight simulations sharing them, the
+function deck at typical took 328 s for 76 us of the converter from power-up, each
+triangle deck 296 to 324 s, and each loopdelay deck 773 to 815 s, most of it in the 150 us
+that its last step waits for the periodic refresh to arm. The loopdelay decks set the wall
+time of the sign-off run.
