@@ -22,43 +22,77 @@ binn inn_source 0 v = {vcm} - 0.5*v(input)
 rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
-* refresh, the reset switches open half a clock before the return
-vreset ota_rst 0 pwl(0 {vdd} {opened} {vdd} {opened+1n} 0)
-vpark park 0 pwl(0 {vdd} {opened+62.5n} {vdd} {opened+63.5n} 0)
+* refresh, the reset switches open half a clock before the return, each control
+* through the 1 kOhm of a controller output
+vreset ota_rst_drive 0 pwl(0 {vdd} {opened} {vdd} {opened+1n} 0)
+rreset ota_rst_drive ota_rst 1k
+vpark park_drive 0 pwl(0 {vdd} {opened+62.5n} {vdd} {opened+63.5n} 0)
+rpark park_drive park 1k
 vmode mode_sel 0 {mode6*vdd}
 
 * mid-scale while parked, then the code held by the bench
-vtherm0 therm0 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 0 ? 1 : 0)})
-vtherm1 therm1 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 1 ? 1 : 0)})
-vtherm2 therm2 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 2 ? 1 : 0)})
-vtherm3 therm3 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 3 ? 1 : 0)})
-vtherm4 therm4 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 4 ? 1 : 0)})
-vtherm5 therm5 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 5 ? 1 : 0)})
-vtherm6 therm6 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 6 ? 1 : 0)})
-vtherm7 therm7 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 7 ? 1 : 0)})
-vtherm8 therm8 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 8 ? 1 : 0)})
-vtherm9 therm9 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 9 ? 1 : 0)})
-vtherm10 therm10 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 10 ? 1 : 0)})
-vtherm11 therm11 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 11 ? 1 : 0)})
-vtherm12 therm12 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 12 ? 1 : 0)})
-vtherm13 therm13 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 13 ? 1 : 0)})
-vtherm14 therm14 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 14 ? 1 : 0)})
-vfine0 fine0 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 0 ? 1 : 0)})
-vfine1 fine1 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 1 ? 1 : 0)})
-vfine2 fine2 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 2 ? 1 : 0)})
-vfine3 fine3 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 3 ? 1 : 0)})
-vfine4 fine4 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 4 ? 1 : 0)})
-vfine5 fine5 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 5 ? 1 : 0)})
-vfine6 fine6 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 6 ? 1 : 0)})
-vfine7 fine7 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 7 ? 1 : 0)})
-vfine8 fine8 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 8 ? 1 : 0)})
-vfine9 fine9 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 9 ? 1 : 0)})
-vfine10 fine10 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 10 ? 1 : 0)})
-vfine11 fine11 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 11 ? 1 : 0)})
-vfine12 fine12 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 12 ? 1 : 0)})
-vfine13 fine13 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 13 ? 1 : 0)})
-vfine14 fine14 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 14 ? 1 : 0)})
-vfine15 fine15 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 15 ? 1 : 0)})
+vtherm0 therm0_drive 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 0 ? 1 : 0)})
+rtherm0 therm0_drive therm0 1k
+vtherm1 therm1_drive 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 1 ? 1 : 0)})
+rtherm1 therm1_drive therm1 1k
+vtherm2 therm2_drive 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 2 ? 1 : 0)})
+rtherm2 therm2_drive therm2 1k
+vtherm3 therm3_drive 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 3 ? 1 : 0)})
+rtherm3 therm3_drive therm3 1k
+vtherm4 therm4_drive 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 4 ? 1 : 0)})
+rtherm4 therm4_drive therm4 1k
+vtherm5 therm5_drive 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 5 ? 1 : 0)})
+rtherm5 therm5_drive therm5 1k
+vtherm6 therm6_drive 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 6 ? 1 : 0)})
+rtherm6 therm6_drive therm6 1k
+vtherm7 therm7_drive 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(floor(code/16) > 7 ? 1 : 0)})
+rtherm7 therm7_drive therm7 1k
+vtherm8 therm8_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 8 ? 1 : 0)})
+rtherm8 therm8_drive therm8 1k
+vtherm9 therm9_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 9 ? 1 : 0)})
+rtherm9 therm9_drive therm9 1k
+vtherm10 therm10_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 10 ? 1 : 0)})
+rtherm10 therm10_drive therm10 1k
+vtherm11 therm11_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 11 ? 1 : 0)})
+rtherm11 therm11_drive therm11 1k
+vtherm12 therm12_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 12 ? 1 : 0)})
+rtherm12 therm12_drive therm12 1k
+vtherm13 therm13_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 13 ? 1 : 0)})
+rtherm13 therm13_drive therm13 1k
+vtherm14 therm14_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(floor(code/16) > 14 ? 1 : 0)})
+rtherm14 therm14_drive therm14 1k
+vfine0 fine0_drive 0 pwl(0 {1*vdd} {opened+62.5n} {1*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 0 ? 1 : 0)})
+rfine0 fine0_drive fine0 1k
+vfine1 fine1_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 1 ? 1 : 0)})
+rfine1 fine1_drive fine1 1k
+vfine2 fine2_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 2 ? 1 : 0)})
+rfine2 fine2_drive fine2 1k
+vfine3 fine3_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 3 ? 1 : 0)})
+rfine3 fine3_drive fine3 1k
+vfine4 fine4_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 4 ? 1 : 0)})
+rfine4 fine4_drive fine4 1k
+vfine5 fine5_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 5 ? 1 : 0)})
+rfine5 fine5_drive fine5 1k
+vfine6 fine6_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 6 ? 1 : 0)})
+rfine6 fine6_drive fine6 1k
+vfine7 fine7_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 7 ? 1 : 0)})
+rfine7 fine7_drive fine7 1k
+vfine8 fine8_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 8 ? 1 : 0)})
+rfine8 fine8_drive fine8 1k
+vfine9 fine9_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 9 ? 1 : 0)})
+rfine9 fine9_drive fine9 1k
+vfine10 fine10_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 10 ? 1 : 0)})
+rfine10 fine10_drive fine10 1k
+vfine11 fine11_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 11 ? 1 : 0)})
+rfine11 fine11_drive fine11 1k
+vfine12 fine12_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 12 ? 1 : 0)})
+rfine12 fine12_drive fine12 1k
+vfine13 fine13_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 13 ? 1 : 0)})
+rfine13 fine13_drive fine13 1k
+vfine14 fine14_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 14 ? 1 : 0)})
+rfine14 fine14_drive fine14 1k
+vfine15 fine15_drive 0 pwl(0 {0*vdd} {opened+62.5n} {0*vdd} {opened+63.5n} {vdd*(code-16*floor(code/16) == 15 ? 1 : 0)})
+rfine15 fine15_drive fine15 1k
 
 * trim pins held by the bench
 vtrim_up4 trim_up4 0 {tu4*vdd}

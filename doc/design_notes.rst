@@ -110,7 +110,10 @@ Operating point of the front-end benches
    on a small time step. The front-end harness now ramps the supply from zero over 1 us,
    as the whole-converter harness does, so the operating point at the start is the trivial
    one. The droop bench also limits its time step to 200 ns, since a 4 us step across the
-   return from the refresh stopped it at slow_cold.
+   return from the refresh stopped it at slow_cold. One mismatch sample at typical still
+   stopped on a small time step at the end of the park edge, whatever the step limit. The
+   harness now drives park, ota_rst and the code through 1 kOhm, the output resistance of a
+   controller pin, which the ideal sources had left out.
 
 Bench file that shadowed a cell file
    ngspice looks an included name up along its source path first, so ``.include cdac.sp``

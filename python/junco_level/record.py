@@ -119,7 +119,10 @@ def rising_edges(path, name):
 
 
 def read_wave(path):
-    """Time and differential input from ngspice's wrdata (two columns, or pairs of columns)."""
+    """Time and differential input from ngspice's wrdata (two columns, or pairs of columns).
+
+    Lines that start with # are comments.
+    """
     times, values = [], []
     try:
         lines = open(path).read().split("\n")
@@ -127,7 +130,7 @@ def read_wave(path):
         raise RecordError(f"cannot read the input wave {path}: {error.strerror}") from None
     for number, line in enumerate(lines, 1):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("#"):
             continue
         try:
             row = [float(word) for word in words]
