@@ -40,7 +40,38 @@ The schematics are generated from one device table a cell in xschem/draw/
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (leaf cells netlisted from xschem, with
+junction areas and estimated wire loads, no layout) in the run of `bash .ci/run` on a clean
+clone on 2026-12-22 (`signoff run signoff/junco.toml`, 1483 s of wall time on 8 cores). The
+worst value over the corners typ, slow_cold, slow_hot and fast_hot is given, and over 8
+mismatch samples where the row has them.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| loop delay, 8-bit mode | 1 us or less | 0.528 us | slow_hot | met, schematic |
+| window threshold error after trim, 8-bit mode | 2.3 mV or less | 2.03 mV | fast_hot, sample 8 | met, schematic |
+| trim step, input-referred | 1.5 mV or less | 0.889 mV | fast_hot, sample 6 | met, schematic |
+| trim range less untrimmed offset | 0 mV or more | 6.04 mV | slow_cold, sample 8 | met, schematic |
+| triangle, missed crossings | 0 | 0 | every corner | met, schematic |
+| triangle, extra crossings | 0 | 0 | every corner | met, schematic |
+| triangle, delta-t error | 1 period or less | 0.375 | every corner | met, schematic |
+| droop over 200 us | 0.25 LSB or less | 0.0025 LSB | fast_hot | met, schematic |
+| static power | 160 uW or less | 123.4 uW | typ | met, schematic |
+| function from power-up, code error | 1 LSB or less | 0 | typ | met, schematic |
+| function, missed crossings | 0 | 0 | typ | met, schematic |
+| function, extra crossings | 0 | 0 | typ | met, schematic |
+| OTA phase margin, reset and tracking | 60 deg or more | 71.4 deg | fast_hot | met, schematic |
+| CMFB phase margin | 45 deg or more | 67.4 deg | fast_hot | met, schematic |
+| loop delay, 6-bit mode (stretch) | 0.5 us or less | 0.529 us | slow_hot | missed, schematic |
+| model SNDR, model loop delay, model ENOB | | | | not built yet |
+| controller bench, reset test, flow slack and routing | | | | not built yet |
+
+The project's own rows hold findings of the design review in the same run: the residue
+changes sign at code 149 for +100 mV (typ), the summing-node common mode is within 5.5 mV
+of vcm when the reset switches first open (fast_hot), a sample that starts the periodic
+refresh is settled within 0.028 LSB when the array parks (slow_hot), and the function
+record holds one refresh at an idle input of +302 mV (typ). Open items are listed in
+signoff/pending.
 
 ## Use
 
