@@ -158,4 +158,6 @@ Second review
      - blocks triangle_dt_error
      - dt from the clock count, rounded to ticks within 5/8 tick, remainder carried.
      - triangle bench at every corner, with the second period shifted by 3/8 tick.
-       ``make triangle-phases`` sweeps the start across one tick at typical outside CI.
+       ``make triangle-phases`` sweeps the start across one tick in eighths at typical
+       outside CI. Its run on 2026-12-22 (schematic) gave no missed or extra crossing at
+       any of the eight phases and a worst delta-t error of 0.375 periods.
