@@ -70,7 +70,7 @@ module controller (
   logic mode_change, walk_done, refresh_due, refresh_start;
 
   // sample decision
-  logic [7:0] top;
+  logic [7:0] top, stepped;
   logic at_top, at_bottom, up_seen, dn_seen, step_up, step_dn;
   logic [12:0] interval;
   logic signed [13:0] total;
@@ -88,6 +88,7 @@ module controller (
   assign total     = $signed({1'b0, interval}) + carry;
   assign keep_alive = !step_up && !step_dn && !refreshing && !refresh_start && total >= KeepAliveClocks;
   assign sample    = step_up || step_dn || keep_alive;
+  assign stepped   = step_up ? level + (step6 ? 8'd4 : 8'd1) : level - (step6 ? 8'd4 : 8'd1);
 
   // dt rounding with carried remainder
   logic signed [13:0] rounded, lowest, highest, ticks, left;
@@ -156,8 +157,8 @@ module controller (
         since <= 12'd0;
         quiet <= 5'd0;
         if (step_up || step_dn) begin
-          level <= step_up ? level + (step6 ? 8'd4 : 8'd1) : level - (step6 ? 8'd4 : 8'd1);
-          code  <= step_up ? level + (step6 ? 8'd4 : 8'd1) : level - (step6 ? 8'd4 : 8'd1);
+          level <= stepped;
+          code  <= stepped;
           dir   <= step_up;
           blank <= 3'(StepBlank);
           if (walk_run != 0 && step_up == dir && since < WalkGap) begin
