@@ -48,11 +48,8 @@ def level(code):
     return (code - MID_CODE) * LSB_8BIT
 
 
-def read_vcd(path, names):
-    """Sample records from a VCD of the output word, one per rising edge of valid.
-
-    names maps valid, dir and the code and dt bits (code7..code0, dt7..dt0) to the VCD's signal names.
-    """
+def _vcd(path):
+    """A VCD's text, its time unit in seconds and its one-bit signals by name."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -62,6 +59,15 @@ def read_vcd(path, names):
         raise RecordError(f"{path} is no VCD: it lacks $timescale or $enddefinitions")
     unit = int(scale[1]) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale[2]]
     ids = {name: ident for ident, name in re.findall(r"\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s+\$end", text)}
+    return text, unit, ids
+
+
+def read_vcd(path, names):
+    """Sample records from a VCD of the output word, one per rising edge of valid.
+
+    names maps valid, dir and the code and dt bits (code7..code0, dt7..dt0) to the VCD's signal names.
+    """
+    text, unit, ids = _vcd(path)
     wanted = ["valid", "dir"] + [f"code{bit}" for bit in range(8)] + [f"dt{bit}" for bit in range(8)]
     missing = [names.get(key, key) for key in wanted if names.get(key, key) not in ids]
     if missing:
@@ -100,18 +106,15 @@ def read_vcd(path, names):
 
 def rising_edges(path, name):
     """Times at which a one-bit signal of a VCD rises."""
-    text = open(path).read()
-    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
-    ident = re.search(rf"\$var\s+\S+\s+1\s+(\S+)\s+{re.escape(name)}\s+\$end", text)
-    if not scale or not ident:
+    text, unit, ids = _vcd(path)
+    if name not in ids:
         raise RecordError(f"{path} has no signal {name}")
-    unit = int(scale[1]) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale[2]]
     edges, time, value = [], 0.0, "0"
     for line in text.split("$enddefinitions", 1)[1].split("\n"):
         line = line.strip()
         if line.startswith("#"):
             time = int(line[1:]) * unit
-        elif line[1:] == ident[1] and line[0] in "01":
+        elif line[1:] == ids[name] and line[0] in "01":
             if line[0] == "1" and value != "1":
                 edges.append(time)
             value = line[0]
@@ -205,7 +208,6 @@ def compare(crossings, samples, bits, start_time, end_time, late=2.5e-6):
     or whose input was already within the threshold tolerance when it came. Samples that repeat the
     previous code (the keep-alive sample) are no crossings.
     """
-    step = STEPS[bits]
     result = Result(crossings=len(crossings))
     kept = [sample for sample in samples if sample.time >= start_time]
     result.samples = len(kept)
@@ -227,8 +229,6 @@ def compare(crossings, samples, bits, start_time, end_time, late=2.5e-6):
         if found is None:
             result.extra += 1
             result.misses.append(f"extra sample at {sample.time * 1e6:.3f} us, code {sample.code}")
-            error = _code_error(crossings, sample, bits, late)
-            result.code_error_lsb = max(result.code_error_lsb, error)
             last_match, carried = None, 0
             continue
         for skipped in crossings[ideal_index:found]:
@@ -243,7 +243,7 @@ def compare(crossings, samples, bits, start_time, end_time, late=2.5e-6):
         if skipped.time + late < end_time:
             result.missed += 1
             result.misses.append(f"missed crossing at {skipped.time * 1e6:.3f} us, code {skipped.code}")
-    result.code_error_lsb = max(result.code_error_lsb, *(_code_error(crossings, sample, bits, late) for sample in kept), 0.0)
+    result.code_error_lsb = max((_code_error(crossings, sample, bits, late) for sample in kept), default=0.0)
     return result
 
 
