@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a design failure met while building the converter, with its cause and
-the fix that was kept. Figures come from schematic simulations at the corner named.
+the fix that was kept. Figures come from the block benches run while designing
+(``signoff sim`` on the schematic at the corner named), unless a note names another run.
 
 Controller and co-simulation
 ----------------------------
