@@ -130,8 +130,8 @@ Simulation time
 ---------------
 
 ngspice prints the analysis time of each whole-converter deck (``rusage time``), on one
-thread. In the run of ``bash .ci/run`` on a clean clone on 8 cores, with eight
-simulations sharing them, the function deck at typical took 350 s for 76 us of the
-converter from power-up, each triangle deck 275 to 308 s, and each loopdelay deck 823 to
-868 s, most of it in the 150 us that its last step waits for the periodic refresh to arm.
-The loopdelay decks set the wall time of the sign-off run, 1483 s for the whole of CI.
+thread. In the run of ``bash .ci/run`` on a clean clone on 8 cores on 2026-12-23, with
+eight simulations sharing them, the function deck at typical took 336 s for 76 us of the
+converter from power-up, each triangle deck 314 to 348 s, and each loopdelay deck 732 to
+779 s, most of it in the 150 us that its last step waits for the periodic refresh to arm.
+The loopdelay decks set the wall time of the sign-off run, 1490 s for the whole of CI.

@@ -42,7 +42,7 @@ The schematics are generated from one device table a cell in xschem/draw/
 
 Every figure below comes from the schematic (leaf cells netlisted from xschem, with
 junction areas and estimated wire loads, no layout) in the run of `bash .ci/run` on a clean
-clone on 2026-12-22 (`signoff run signoff/junco.toml`, 1483 s of wall time on 8 cores). The
+clone on 2026-12-23 (`signoff run signoff/junco.toml`, 1490 s of wall time on 8 cores). The
 worst value over the corners typ, slow_cold, slow_hot and fast_hot is given, and over 8
 mismatch samples where the row has them.
 
