@@ -1,11 +1,13 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ota reset_switch comparator bias dac_unit dac_fine rstring input_switch
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all netlists schematics rtl setup check test function triangle-phases clean
-all: netlists rtl
+.PHONY: all netlists layouts rtl setup check test function triangle-phases clean
+all: netlists layouts rtl
 
 netlists: $(CELLS:%=build/%.spice)
 
@@ -16,9 +18,13 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# the schematics from their device tables in xschem/draw
-schematics:
-	for cell in $(CELLS); do $(PYTHON) xschem/draw/$$cell.py || exit 1; done
+layouts: $(LAYOUTS:%=build/layout/%.gds)
+
+# each script draws its cell in the working folder and writes CELL.gds there
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "no $@, see build/layout/$*.log"; exit 1; }
 
 rtl: build/controller_cosim.vvp
 

@@ -21,7 +21,7 @@ xunit14 sump sumn vrefp vrefn therm14 vdd vss dac_unit
 * fine cap, tap0 and tap16 are the references
 xfine sump sumn vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefp
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 vdd vss dac_fine
-xstring vrefp vrefn vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefp rstring
+xstring vrefp vrefn vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefp vss rstring
 xinput vinp vinn sump sumn vcm park vdd vss input_switch
 * feedback caps, top plate on the summing node
 xfbp0 sump outp cap_cmim w=5.72u l=5.72u

@@ -35,8 +35,6 @@ the DAC and records delta-t whenever the residue leaves the window.
 | cdac, frontend, junco_level | SPICE | spice/*.sp |
 | controller | SystemVerilog | rtl/controller.sv |
 
-The schematics are generated from one device table a cell in xschem/draw/
-(`make schematics`), and say so on the sheet.
 
 ## Results
 
