@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all netlists layouts rtl setup check test function triangle-phases clean
+.PHONY: all netlists layouts rtl setup check test function triangle-phases mismatch30 crossings clean
 all: netlists layouts rtl
 
 netlists: $(CELLS:%=build/%.spice)
@@ -54,6 +54,16 @@ function: all
 triangle-phases: all
 	signoff sim signoff/junco.toml triangle --corner typ --out build/triangle-phases -j $(JOBS) \
 	  --at phase=0,125n,250n,375n,500n,625n,750n,875n
+
+# trim and droop with 30 mismatch samples at the two corners that stress them
+mismatch30: all
+	@echo "trim and droop, 30 samples at fast_hot and slow_cold: about 150 CPU-minutes, 20 minutes on 8 cores"
+	signoff sim signoff/junco.toml trim droop --corner fast_hot,slow_cold --samples 30 -j $(JOBS) --out build/mismatch30
+
+# each block's shortest bench where the specification's ranges cross
+crossings: all
+	@echo "block benches at the range crossings: about 10 CPU-minutes"
+	signoff sim benches/crossings.toml ota_stb comparator cdac reset_leakage -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

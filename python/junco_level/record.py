@@ -121,6 +121,14 @@ def rising_edges(path, name):
     return edges
 
 
+def first_after(times, start, name):
+    """The first time at or after start."""
+    later = [time for time in times if time >= start]
+    if not later:
+        raise RecordError(f"{name} never rises after {start * 1e6:g} us")
+    return later[0]
+
+
 def read_wave(path):
     """Time and differential input from ngspice's wrdata (two columns, or pairs of columns).
 
@@ -312,10 +320,18 @@ def main(argv=None):
     parser.add_argument("--prefix", default="", help="prefix for the printed figures")
     parser.add_argument("--names", default="", help="signal names, as key=name,key=name")
     parser.add_argument("--park", default="", help="the park signal, to count refreshes in the comparison")
+    parser.add_argument("--from-refresh", action="store_true",
+                        help="start at the first refresh (rising park) after --from-us")
     arguments = parser.parse_args(argv)
     names = dict(pair.split("=", 1) for pair in arguments.names.split(",") if pair)
+    if arguments.from_refresh and not arguments.park:
+        parser.error("--from-refresh needs --park")
     try:
-        result = measure(arguments.vcd, arguments.wave, arguments.bits, arguments.from_us * 1e-6, names)
+        edges = rising_edges(arguments.vcd, arguments.park) if arguments.park else []
+        start = arguments.from_us * 1e-6
+        if arguments.from_refresh:
+            start = first_after(edges, start, arguments.park)
+        result = measure(arguments.vcd, arguments.wave, arguments.bits, start, names)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -323,13 +339,7 @@ def main(argv=None):
         print(f"note: {line}")
     prefix = arguments.prefix
     if arguments.park:
-        try:
-            edges = rising_edges(arguments.vcd, arguments.park)
-        except RecordError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 2
-        refreshes = [time for time in edges if time >= arguments.from_us * 1e-6]
-        print(f"{prefix}refreshes = {len(refreshes)}")
+        print(f"{prefix}refreshes = {len([time for time in edges if time >= start])}")
     print(f"{prefix}crossings = {result.crossings}")
     print(f"{prefix}samples = {result.samples}")
     print(f"{prefix}missed = {result.missed}")

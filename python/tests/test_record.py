@@ -151,3 +151,18 @@ def test_park_edges_are_counted(tmp_path):
     assert record.rising_edges(tmp_path / "park.vcd", "d_park") == pytest.approx([20.6e-6])
     with pytest.raises(record.RecordError, match="no signal"):
         record.rising_edges(tmp_path / "park.vcd", "absent")
+
+
+def test_comparison_starts_at_the_first_refresh_after(tmp_path, capsys):
+    text = (CASES / "ramp_8bit.vcd").read_text()
+    text = text.replace("$enddefinitions", "$var wire 1 ~ d_park $end\n$enddefinitions", 1)
+    text = text.replace("#20725", "1~\n#20725", 1).replace("#30725", "0~\n#30725", 1)
+    (tmp_path / "park.vcd").write_text(text)
+    arguments = ["--vcd", str(tmp_path / "park.vcd"), "--wave", str(WAVE), "--bits", "8", "--park", "d_park"]
+    assert record.main(arguments + ["--from-us", "1", "--from-refresh"]) == 0
+    from_refresh = capsys.readouterr().out
+    assert record.main(arguments + ["--from-us", "20.6"]) == 0
+    assert from_refresh == capsys.readouterr().out
+    assert "refreshes = 1" in from_refresh
+    assert record.main(arguments + ["--from-us", "21", "--from-refresh"]) == 2
+    assert "never rises after 21 us" in capsys.readouterr().err

@@ -1,0 +1,206 @@
+"""Loop delay over eight clock phases, both directions and both modes, for one corner.
+
+Two decks run side by side, one thread each. The 6-bit deck steps the input up and back
+down at eight phases across one clock. The 8-bit deck does the same, then idles until the
+periodic refresh is armed and takes one more 8-bit step, whose sample starts that refresh.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[1]
+LSB = 0.6 / 128
+CLOCK = 125e-9
+FIRST_EDGE = 50e-9
+PHASES = 8
+# pairs of steps begin after the power-up refresh and the walk refresh 16 clocks after it
+FIRST_PAIR = 15e-6
+PAIR = 5e-6
+DOWN_AFTER = 2.5e-6
+RETURN_AFTER = 4.5e-6
+RETURN_TIME = 0.4e-6
+# the periodic refresh is armed 150 us after the walk refresh ends (near 13.3 us)
+REFRESH_STEP = 170e-6
+EDGE = 1e-9
+
+
+class SimulationError(Exception):
+    pass
+
+
+def flattened(path):
+    """A deck file with its relative .include lines read in."""
+    lines = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if match and not match[1].startswith("/"):
+            lines.append(flattened((path.parent / match[1]).resolve()))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def step_times(bits):
+    """(time, direction) of every step of one deck, with the threshold it crosses."""
+    lsb = LSB * (1 if bits == 8 else 4)
+    steps = []
+    for phase in range(PHASES):
+        start = FIRST_PAIR + FIRST_EDGE + phase * (PAIR + CLOCK / PHASES)
+        steps.append((start, "up", phase))
+        steps.append((start + DOWN_AFTER, "down", phase))
+    return lsb, steps
+
+
+def input_wave(bits, refresh):
+    """PWL points of the differential input, in volts."""
+    lsb, steps = step_times(bits)
+    low, high, down = 0.5 * lsb, 1.25 * lsb, -0.25 * lsb
+    points = [(0, low)]
+    for time, direction, _ in steps:
+        if direction == "up":
+            points += [(time, low), (time + EDGE, high)]
+        else:
+            points += [(time, high), (time + EDGE, down)]
+            back = time - DOWN_AFTER + RETURN_AFTER
+            points += [(back, down), (back + RETURN_TIME, low)]
+    if refresh:
+        points += [(REFRESH_STEP, low), (REFRESH_STEP + EDGE, high)]
+    return points
+
+
+def deck(name, bits, refresh, end):
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    harness = flattened(ROOT / "benches" / "harness.sp").replace("$ROOT", str(ROOT))
+    wave = " ".join(f"{time:.6g} {value:.6g}" for time, value in input_wave(bits, refresh))
+    return "\n".join([
+        f"* junco-level loop delay, {bits}-bit mode",
+        header,
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        flattened(ROOT / "spice" / "junco_level.sp"),
+        f".param ramp=2u clock_start={FIRST_EDGE} release=2.5u mode6={int(bits == 6)} mode_time=1",
+        ".param tu4=0 tu3=0 tu2=0 tu1=0 tu0=0 td4=0 td3=0 td2=0 td1=0 td0=0",
+        harness,
+        f"vinput input 0 pwl({wave})",
+        "binp inp_source 0 v = {vcm} + 0.5*v(input)",
+        "binn inn_source 0 v = {vcm} - 0.5*v(input)",
+        ".save v(input) v(park) v(vdd) v(xdut.xfrontend.outp) v(xdut.xfrontend.outn)",
+        f".tran 20n {end:.6g}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt v(input) v(park) v(vdd) (v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2",
+        "rusage time",
+        ".endc",
+        ".end",
+    ])
+
+
+def crossing(time, wave, level, after, before, rising, last):
+    """Interpolated time at which wave passes level in one direction inside (after, before)."""
+    inside = (time > after) & (time < before)
+    index = numpy.nonzero(inside)[0]
+    if len(index) < 2:
+        return None
+    chosen = wave[index]
+    sign = chosen > level if rising else chosen < level
+    passes = numpy.nonzero(sign[1:] & ~sign[:-1])[0]
+    if len(passes) == 0:
+        return None
+    k = index[passes[-1] if last else passes[0]]
+    fraction = (level - wave[k]) / (wave[k + 1] - wave[k])
+    return time[k] + fraction * (time[k + 1] - time[k])
+
+
+def read(folder, name):
+    path = folder / f"{name}.txt"
+    try:
+        data = numpy.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{name}: cannot read {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 5:
+        raise SimulationError(f"{name}: {path} does not hold time, input, park, vdd and residue")
+    return data.T
+
+
+def delays(bits, data, name):
+    """Loop delay of each step in us, timed from the input's threshold crossing to the
+    residue settled within 0.25 LSB of its new level."""
+    time, wave, _, _, residue = data
+    lsb, steps = step_times(bits)
+    found = {}
+    for start, direction, phase in steps:
+        up = direction == "up"
+        threshold = lsb if up else 0.0
+        band = 0.5 * lsb if up else -0.5 * lsb
+        window = start + (DOWN_AFTER if up else RETURN_AFTER - DOWN_AFTER)
+        crossed = crossing(time, wave, threshold, start, window, up, False)
+        settled = crossing(time, residue, band, start, window, not up, True)
+        if crossed is None or settled is None:
+            raise SimulationError(f"{name}: the {direction} step at phase {phase} never settled")
+        found[(direction, phase)] = 1e6 * (settled - crossed)
+    return found
+
+
+def refresh_step(data, name):
+    """Delay of the step whose sample starts the periodic refresh, and its residue when the
+    array parks against the settled 0.25 LSB."""
+    time, wave, park, vdd, residue = data
+    end = time[-1]
+    crossed = crossing(time, wave, LSB, REFRESH_STEP, end, True, False)
+    settled = crossing(time, residue, 0.5 * LSB, REFRESH_STEP + EDGE, end, False, False)
+    parked = crossing(time, park, vdd.max() / 2, REFRESH_STEP, end, True, False)
+    if crossed is None or settled is None or parked is None:
+        raise SimulationError(f"{name}: the refresh step never settled, or no refresh followed it")
+    at_park = numpy.interp(parked - 2e-9, time, residue)
+    return 1e6 * (settled - crossed), abs(at_park / LSB - 0.25)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    runs = {
+        "steps6": (6, False, FIRST_PAIR + PHASES * PAIR + 1e-6),
+        "steps8": (8, True, REFRESH_STEP + 4e-6),
+    }
+    started = {}
+    for name, (bits, refresh, end) in runs.items():
+        (folder / f"{name}.sp").write_text(deck(name, bits, refresh, end))
+        log = open(folder / f"{name}.log", "w")
+        started[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                          stderr=subprocess.STDOUT), log)
+    for name, (process, log) in started.items():
+        process.wait()
+        log.close()
+        text = (folder / f"{name}.log").read_text()
+        errors = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
+        if process.returncode or errors:
+            raise SimulationError(f"{name}: ngspice failed: {(errors or [f'exit {process.returncode}'])[0].strip()}")
+
+    six = delays(6, read(folder, "steps6"), "steps6")
+    eight_data = read(folder, "steps8")
+    eight = delays(8, eight_data, "steps8")
+    refresh, settled = refresh_step(eight_data, "steps8")
+    for bits, found in ((6, six), (8, eight)):
+        for direction in ("up", "down"):
+            worst = max(range(PHASES), key=lambda phase: found[(direction, phase)])
+            short = "up" if direction == "up" else "dn"
+            print(f"delay_{bits}{short}_us = {found[(direction, worst)]:.4f}")
+            print(f"delay_{bits}{short}_phase = {worst}")
+            print(f"delay_{bits}{short}_spread_us = {found[(direction, worst)] - min(found[(direction, phase)] for phase in range(PHASES)):.4f}")
+    print(f"delay_8refresh_us = {refresh:.4f}")
+    print(f"delay_6b_us = {max(six.values()):.4f}")
+    print(f"delay_8b_us = {max(max(eight.values()), refresh):.4f}")
+    print(f"settled_at_park_lsb = {settled:.4f}")
+    return 0
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
