@@ -1,8 +1,9 @@
 """Loop delay over eight clock phases, both directions and both modes, for one corner.
 
 Two decks run side by side, one thread each. The 6-bit deck steps the input up and back
-down at eight phases across one clock. The 8-bit deck does the same, then idles until the
-periodic refresh is armed and takes one more 8-bit step, whose sample starts that refresh.
+down at eight phases across one clock, then changes to 8-bit mode through a refresh and
+takes one 8-bit step. The 8-bit deck steps at eight phases too, then idles until the
+periodic refresh is armed and takes one more step, whose sample starts that refresh.
 """
 
 import os
@@ -26,6 +27,10 @@ RETURN_AFTER = 4.5e-6
 RETURN_TIME = 0.4e-6
 # the periodic refresh is armed 150 us after the walk refresh ends (near 13.3 us)
 REFRESH_STEP = 170e-6
+# after the 6-bit steps the input moves back inside the 8-bit window, then the mode changes
+MOVE_IN = 55.5e-6
+MODE_CHANGE = 57e-6
+MODE_STEP = 60e-6
 EDGE = 1e-9
 
 
@@ -56,8 +61,9 @@ def step_times(bits):
     return lsb, steps
 
 
-def input_wave(bits, refresh):
-    """PWL points of the differential input, in volts."""
+def input_wave(bits):
+    """PWL points of the differential input, in volts, with the single 8-bit step that
+    follows the sweep."""
     lsb, steps = step_times(bits)
     low, high, down = 0.5 * lsb, 1.25 * lsb, -0.25 * lsb
     points = [(0, low)]
@@ -68,21 +74,26 @@ def input_wave(bits, refresh):
             points += [(time, high), (time + EDGE, down)]
             back = time - DOWN_AFTER + RETURN_AFTER
             points += [(back, down), (back + RETURN_TIME, low)]
-    if refresh:
-        points += [(REFRESH_STEP, low), (REFRESH_STEP + EDGE, high)]
-    return points
+    if bits == 6:
+        points += [(MOVE_IN, low), (MOVE_IN + RETURN_TIME, 0.5 * LSB)]
+    single = single_step(bits)
+    return points + [(single, 0.5 * LSB), (single + EDGE, 1.25 * LSB)]
 
 
-def deck(name, bits, refresh, end):
+def single_step(bits):
+    return MODE_STEP if bits == 6 else REFRESH_STEP
+
+
+def deck(name, bits, end):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     harness = flattened(ROOT / "benches" / "harness.sp").replace("$ROOT", str(ROOT))
-    wave = " ".join(f"{time:.6g} {value:.6g}" for time, value in input_wave(bits, refresh))
+    wave = " ".join(f"{time:.6g} {value:.6g}" for time, value in input_wave(bits))
     return "\n".join([
         f"* junco-level loop delay, {bits}-bit mode",
         header,
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         flattened(ROOT / "spice" / "junco_level.sp"),
-        f".param ramp=2u clock_start={FIRST_EDGE} release=2.5u mode6={int(bits == 6)} mode_time=1",
+        f".param ramp=2u clock_start={FIRST_EDGE} release=2.5u mode6={int(bits == 6)} mode_time={MODE_CHANGE if bits == 6 else 1}",
         ".param tu4=0 tu3=0 tu2=0 tu1=0 tu0=0 td4=0 td3=0 td2=0 td1=0 td0=0",
         harness,
         f"vinput input 0 pwl({wave})",
@@ -147,29 +158,32 @@ def delays(bits, data, name):
     return found
 
 
-def refresh_step(data, name):
-    """Delay of the step whose sample starts the periodic refresh, and its residue when the
-    array parks against the settled 0.25 LSB."""
+def single(bits, data, name):
+    """Delay of the 8-bit step after the sweep, and its residue when the array parks against
+    the settled 0.25 LSB. The refresh that follows the 8-bit deck's step parks the array, so
+    that step is timed to its first settling."""
     time, wave, park, vdd, residue = data
     end = time[-1]
-    crossed = crossing(time, wave, LSB, REFRESH_STEP, end, True, False)
-    settled = crossing(time, residue, 0.5 * LSB, REFRESH_STEP + EDGE, end, False, False)
-    parked = crossing(time, park, vdd.max() / 2, REFRESH_STEP, end, True, False)
-    if crossed is None or settled is None or parked is None:
-        raise SimulationError(f"{name}: the refresh step never settled, or no refresh followed it")
+    start = single_step(bits)
+    crossed = crossing(time, wave, LSB, start, end, True, False)
+    settled = crossing(time, residue, 0.5 * LSB, start + EDGE, end, False, bits == 6)
+    if crossed is None or settled is None:
+        raise SimulationError(f"{name}: the 8-bit step after the sweep never settled")
+    if bits == 6:
+        return 1e6 * (settled - crossed), None
+    parked = crossing(time, park, vdd.max() / 2, start, end, True, False)
+    if parked is None:
+        raise SimulationError(f"{name}: no refresh followed the step that should start it")
     at_park = numpy.interp(parked - 2e-9, time, residue)
     return 1e6 * (settled - crossed), abs(at_park / LSB - 0.25)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    runs = {
-        "steps6": (6, False, FIRST_PAIR + PHASES * PAIR + 1e-6),
-        "steps8": (8, True, REFRESH_STEP + 4e-6),
-    }
+    runs = {"steps6": (6, MODE_STEP + 2e-6), "steps8": (8, REFRESH_STEP + 4e-6)}
     started = {}
-    for name, (bits, refresh, end) in runs.items():
-        (folder / f"{name}.sp").write_text(deck(name, bits, refresh, end))
+    for name, (bits, end) in runs.items():
+        (folder / f"{name}.sp").write_text(deck(name, bits, end))
         log = open(folder / f"{name}.log", "w")
         started[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                           stderr=subprocess.STDOUT), log)
@@ -181,20 +195,25 @@ def main():
         if process.returncode or errors:
             raise SimulationError(f"{name}: ngspice failed: {(errors or [f'exit {process.returncode}'])[0].strip()}")
 
-    six = delays(6, read(folder, "steps6"), "steps6")
-    eight_data = read(folder, "steps8")
-    eight = delays(8, eight_data, "steps8")
-    refresh, settled = refresh_step(eight_data, "steps8")
-    for bits, found in ((6, six), (8, eight)):
+    found, after = {}, {}
+    for name, (bits, _) in runs.items():
+        data = read(folder, name)
+        found[bits] = delays(bits, data, name)
+        after[bits] = single(bits, data, name)
+    for bits in (6, 8):
         for direction in ("up", "down"):
-            worst = max(range(PHASES), key=lambda phase: found[(direction, phase)])
+            delay = {phase: found[bits][(direction, phase)] for phase in range(PHASES)}
+            worst = max(delay, key=delay.get)
             short = "up" if direction == "up" else "dn"
-            print(f"delay_{bits}{short}_us = {found[(direction, worst)]:.4f}")
+            print(f"delay_{bits}{short}_us = {delay[worst]:.4f}")
             print(f"delay_{bits}{short}_phase = {worst}")
-            print(f"delay_{bits}{short}_spread_us = {found[(direction, worst)] - min(found[(direction, phase)] for phase in range(PHASES)):.4f}")
+            print(f"delay_{bits}{short}_spread_us = {delay[worst] - min(delay.values()):.4f}")
+    mode_change, _ = after[6]
+    refresh, settled = after[8]
+    print(f"delay_8mode_change_us = {mode_change:.4f}")
     print(f"delay_8refresh_us = {refresh:.4f}")
-    print(f"delay_6b_us = {max(six.values()):.4f}")
-    print(f"delay_8b_us = {max(max(eight.values()), refresh):.4f}")
+    print(f"delay_6b_us = {max(found[6].values()):.4f}")
+    print(f"delay_8b_us = {max(max(found[8].values()), mode_change, refresh):.4f}")
     print(f"settled_at_park_lsb = {settled:.4f}")
     return 0
 

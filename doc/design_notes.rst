@@ -46,7 +46,7 @@ Analog blocks
 
 Reversed PMOS pins in drawn schematics
    The kit's PMOS symbol has its source at the top. The first comparator netlist put the
-   PMOS drains on vdd. The generator now places the PMOS pins from the symbol itself.
+   PMOS drains on vdd. Each netlist is now read back device by device, drain first.
 
 Floating plate of the switched Miller capacitor
    With rst low the free plate of the extra Miller capacitor floated and the operating
@@ -73,13 +73,25 @@ CMFB pair in triode at slow_hot
 
 Charge injection of the reset switch
    PMOS channel charge put 24 mV on the summing-node common mode at fast_hot. Half-size
-   dummies on the opposite phase bring it to 18.7 mV, and 1.7 mV at slow_cold.
+   dummies on the opposite phase brought it to 18.7 mV. The dummies were later removed
+   for droop (next note), which moved the common mode 3 us after the switches open by only
+   a few mV (14 to 20 mV against 17 to 19 mV at fast_hot).
 
-Summing-node leakage at 105 C
-   The reset switch leaked 0.84 nA into each summing node at fast_hot. The devices facing
-   the summing node are now narrow (18 um PMOS) and those facing the output wide (64 um),
-   which gives 0.54 nA. This is common mode, so only its imbalance between the sides
-   reaches the residue.
+Droop from the OTA offset under mismatch
+   With 8 mismatch samples at fast_hot droop reached 0.36 LSB (``signoff sim
+   signoff/junco.toml droop --corner fast_hot --samples 8``), and 0.75 LSB with 30
+   samples. Each summing node took in about 0.45 nA, 0.32 nA of it gate-induced drain
+   leakage of the off inner PMOS and 0.14 nA gate current of the PMOS dummy, which is on.
+   The two sides matched within 1% and no device's own leakage moved by more than 0.3 pA
+   between samples. The imbalance came from the node voltages instead. The OTA offset
+   holds sump and sumn up to 5 mV apart, and each node's leakage fell by about 1.8 pA for
+   every mV it rose, 1.2 pA/mV of it from the dummies' gate current. A 3.2 mV offset gave
+   6.5 pA between the sides. The dummies are removed and the inner PMOS is 10 um on two
+   fingers with the summing node on the shared drain. The slope is now about 0.4 pA/mV,
+   each node leaks 0.17 nA, and the worst of 30 samples at fast_hot is 0.115 LSB. A body
+   tied to the middle node cut the drain leakage to 6 pA but doubled the slope, so the
+   bodies stay on the rails. The OTA input gate leaks about 1.5 pA a side and is not a
+   cause.
 
 Comparator bias from narrow fingers
    The comparator tails ran at 10 uA instead of 4 uA because the bias diode was made of
@@ -96,8 +108,56 @@ Systematic offset of the comparator's gain stage
    A 4u/0.5u gain device gave 1.65 mV of systematic offset and a matched 16u/2u one a
    150 ns delay. 8u/1u gives 0.9 mV and 71 ns.
 
+Layout
+------
+
+Generator straps that shorted the ports
+   The first extractions of the OTA and the reset switch shorted inp to inn and each output
+   to its summing node (``signoff extract``). By default the kit's device generator draws a
+   metal2 strap with via1 along every source, drain and gate, and those ran under the
+   cells' own metal2 buses. The devices are now generated with ``viasrc 0 viadrn 0 viagate
+   0``, and each script places its own cuts.
+
+PMOS placed by its box
+   A PMOS generated without top gate contacts has its nwell 0.13 um taller at the top, so
+   its bounding box is not centred on the device. Placed by the box centre, the metal1 from
+   the OTA's second-stage sources ended 0.065 um short and LVS found vdd open on eight
+   devices. PMOS devices are now placed by their own centre.
+
+Gate contacts at one end only
+   With the top or bottom gate contacts left out, the generator shifts the diffusion toward
+   the uncontacted end, and the kit's DRC deck reported pSD.i and pSD.j in the reset
+   switch. Every device there has both gate contacts and is wired at one end.
+
+Small pads
+   Unused gate contacts and via landings narrower than the metal area and enclosure rules
+   gave M1.d, M2.d, M4.d, M2.b, M3.b, V1.c1, M2.c1 and V2.c1 errors. Pads are at least
+   0.4 um, the gaps between neighbouring pads are filled, and single-finger gate pads are
+   widened.
+
 Benches
 -------
+
+Loop delay at one clock phase
+   Every step of the first loopdelay deck arrived 0.6 of a clock after an edge. The bench
+   now steps up and down at eight phases across one clock in both modes. At slow_hot the
+   worst and best phase of each direction differ by 0.11 us, and the worst 8-bit delay is
+   0.600 us (down step at the phase of the edge) against 0.528 us at the single phase
+   before (``signoff sim signoff/junco.toml loopdelay --corner slow_hot``).
+
+Loop-delay step inside the walk refresh
+   The first phase-swept deck started its steps 1.35 us after the power-up refresh. The
+   controller counts the power-up as a walk and refreshes 16 clocks after its last sample,
+   so the first down step landed inside that refresh and settled 1.20 us after its
+   crossing at typ. The steps now start at 15 us, after that refresh. A crossing that meets
+   a refresh is the case of review finding D7 and is not yet covered.
+
+Operating point of the droop bench
+   With the supply at zero and the references and input already on, the switches' wells
+   are forward biased, and ngspice reached that operating point only through gmin stepping
+   for 4 of 8 samples at fast_hot, whatever itl1. The droop transients now start from zero
+   charge with the supply ramp (uic), and no run log shows an operating-point message. At
+   fast_hot sample 3 the figure is the same either way (0.11536 LSB).
 
 A front-end bench held its code through the refresh
    The threshold bench first held the array at its code while parked, so at the return

@@ -46,8 +46,10 @@ First review
        the plan, lengthened by case S3).
      - function bench at typical, counted for extra events, with the refresh that follows
        the power-up walk at an idle input of +302 mV (code 192). Row
-       function_refresh_seen holds that a refresh lies inside the compared record. The
-       case at -0.5 V is not yet covered; the corner sweep of the function deck will.
+       function_refresh_seen holds that a refresh lies inside the compared record. Rows
+       end_low_extra and end_low_missed (end_low bench, an idle input of -0.5 V from
+       power-up, compared from the refresh that follows the walk) at slow_cold, where the
+       return recovers slowest.
    * - R4
      - A prescaler restarted at each sample loses its remainder, and the rebuilt time
        drifts by hundreds of microseconds over ten sine periods.
@@ -142,16 +144,18 @@ Second review
      - T-switch reset with its middle node held at vcm while open, and a refresh
        16 clocks after any walk or over-range ends.
      - triangle bench at fast_hot (power-up walk to 0.8 of full scale, then the refresh
-       that follows the walk). Power-up near full scale in 8-bit mode is not yet covered;
-       the function deck's corner sweep will.
+       that follows the walk). Rows end_high_extra and end_high_missed (end_high bench,
+       power-up in 8-bit mode with the input 0.1 LSB inside the up threshold of code 251)
+       at fast_hot and slow_cold.
    * - S3
      - Blanking ended before the array, C_IN and the comparators recovered from the
        return, so an idle input near a threshold gave a false crossing.
      - blocks triangle_extra and function_extra
      - Comparators ignored for four clocks after the return.
      - triangle bench at every corner counts extra events around the refresh that
-       follows the walk. A refresh near each end of the range with the residue near a
-       threshold is not yet covered.
+       follows the walk. The end_low and end_high benches hold the residue near a
+       threshold near each end of the range through that refresh, at slow_cold (both
+       ends) and fast_hot (the upper end).
    * - S4
      - dt from two truncated tick counts can be off by more than a period, and the
        triangle bench met the timer at one phase only.
@@ -161,3 +165,78 @@ Second review
        ``make triangle-phases`` sweeps the start across one tick in eighths at typical
        outside CI. Its run on 2026-12-22 (schematic) gave no missed or extra crossing at
        any of the eight phases and a worst delta-t error of 0.375 periods.
+
+Review of the first converter
+-----------------------------
+
+The first converter was reviewed by reading its netlists, benches and controller against
+the worst case, and by running its benches with more mismatch samples or at other clock
+phases than the benches themselves take.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The droop bench kept both sides identical, so the leakage of the two summing nodes
+       cancelled. With 30 mismatch samples at fast_hot droop reached 0.75 LSB.
+     - blocks droop
+     - The leakage is gate-induced drain leakage of the inner PMOS and gate current of
+       the injection dummies, equal on both sides, but it falls with the node voltage, so
+       the OTA offset between the summing nodes unbalances it. The dummies are gone and the
+       inner PMOS is a 10 um two-finger device with the summing node on its shared drain,
+       which cuts the slope from 1.8 to about 0.4 pA/mV.
+     - Row droop at every corner with 8 mismatch samples, codes 8, 128 and 248, on the
+       drawn reset switch and OTA. Row reset_switch_droop on the drawn cell alone.
+       ``make mismatch30`` runs 30 samples at fast_hot and slow_cold outside CI.
+   * - D2
+     - dt is held within 5/8 tick of the clock count, so the carried remainder is never
+       repaid on some interval sequences and the summed dt drifts.
+     - blocks model_sndr
+     - Not fixed yet.
+     - Not yet covered. The controller's self-checking bench and a triangle row on the
+       summed dt will cover it.
+   * - D3
+     - Every loop-delay step arrived 0.6 of a clock after an edge, so the race between the
+       comparator and the sampling edge was seen at one phase.
+     - degrades loop_delay_8b
+     - The loopdelay bench steps up and down at eight phases across one clock in both
+       modes and reports the worst, and keeps the step whose sample starts the periodic
+       refresh. Its two decks run side by side.
+     - Rows loop_delay_8b, loop_delay_6b and refresh_sample_settled at every corner.
+   * - D4
+     - Threshold error after trim reached 3.10 mV with 30 samples at fast_hot, because the
+       trim step grew with temperature and the thresholds moved with the code.
+     - thin margin on threshold_error_8b
+     - DRAFT
+     - Rows threshold_error_8b, trim_step and trim_range_margin at every corner with 8
+       samples, the trim measured at +15 and -15. Row comparator_trim_step on the drawn
+       comparator alone. ``make mismatch30`` runs 30 samples at fast_hot and slow_cold
+       outside CI.
+   * - D5
+     - The leaf sheets were written by a generator as a grid of devices with net labels.
+     - degrades review and LVS
+     - The generator is removed and the sheets are the sources. ota, reset_switch and
+       comparator are drawn as a designer reads them, with the pairs mirrored about the
+       centre and the signal running left to right.
+     - LVS of the three drawn cells against these sheets in their own configurations.
+   * - D6
+     - rstring had no vss pin, so its rppd bodies sat on vrefn, and the droop bench's
+       operating point converged only through ngspice's transient fallback.
+     - degrades fidelity
+     - rstring has a vss pin with every body on it. The droop bench starts from zero
+       charge with the supply ramp (uic), because the operating point with the supply at
+       zero and the references on forward-biases the switches' wells and needed gmin
+       stepping for half of the samples at fast_hot.
+     - cdac and droop benches.
+   * - D7
+     - The walk rule also fires on a steady slope, so a ramp refreshes every 16 crossings
+       and the sample after each refresh comes late.
+     - blocks loop_delay_8b on a moving input
+     - Not fixed yet.
+     - Not yet covered. The controller's bench with steady slopes will cover it.
