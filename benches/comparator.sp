@@ -1,22 +1,24 @@
-comparator bench: threshold, trim step and range, delay, supply currents
+comparator bench: threshold, trim step and range, delay, supply current
 
-* supplies and references
+* supplies
 Vddc vddc 0 {vdd}
-Vddb vddb 0 {vdd}
 Vdds vdds 0 {vdd}
-Vrp vrefp 0 {vrefp}
-Vrn vrefn 0 {vrefn}
 Vcm cm 0 {vcm}
+
+* bias as the bias block makes it, iref through an NMOS diode and a PMOS mirror
 Iref vdds iref 2u
-Vms mode_sel 0 0
+Xbn1 iref iref 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xbn2 pbias iref 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xbp1 pbias pbias vdds vdds sg13_lv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xbp2 ib pbias vdds vdds sg13_lv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-Xbias iref vrefp vrefn mode_sel ref_upp ref_upn ref_dnp ref_dnn ib_ota ib_cmp1 ib_cmp2 vddb 0 bias
-
-* stand-ins for the other consumers: their ib diodes and the down comparator's reference pair
-Xota ib_ota ib_ota 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xcmp2 ib_cmp2 ib_cmp2 0 0 sg13_lv_nmos w=44u l=2u ng=44 m=1 as=7.82p ad=7.48p ps=61.64u pd=58.96u
-Xdnp 0 ref_dnp 0 0 sg13_lv_nmos w=20u l=4u ng=4 m=1 as=5.1p ad=3.4p ps=32.04u pd=21.36u
-Xdnn 0 ref_dnn 0 0 sg13_lv_nmos w=20u l=4u ng=4 m=1 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+* window references of the 8-bit mode, one LSB either side of vcm, through the
+* ladder's output resistance at its middle taps
+.param lsb=4.6875m
+Vrefp refp_s 0 {vcm+lsb}
+Vrefn refn_s 0 {vcm-lsb}
+Rrefp refp_s refp 30k
+Rrefn refn_s refn 30k
 
 * residue drive, vd = 2 (vdp + vst) around vcm, 2 kOhm per side like the amplifier output
 Vdp xp cm dc 0
@@ -32,18 +34,18 @@ Vt2 t2 0 dc 0
 Vt1 t1 0 dc 0
 Vt0 t0 0 dc 0
 
-Xdut inp inn ref_upp ref_upn t4 t3 t2 t1 t0 out ib_cmp1 vddc 0 comparator
+Xdut inp inn refp refn t4 t3 t2 t1 t0 out ib vddc 0 comparator
 
 * controller input as load
 Xldn 0 out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xldp vdds out vdds vdds sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
-save v(vddc) v(out) v(ref_upp) v(ref_upn) i(vddc) i(vddb) i(vrp)
+save v(vddc) v(out) v(refp) v(refn) i(vddc)
 op
 let vh = v(vddc)
 let half = vh / 2
-let ref = 1000 * (v(ref_upp) - v(ref_upn))
+let ref = 1000 * (v(refp) - v(refn))
 set ref_mv = $&ref
 set vhigh = $&vh
 set vhalf = $&half
@@ -121,11 +123,7 @@ tran 0.2n 700n
 let tout = 1
 meas tran tout when v(out)=$vhalf rise=1
 let icmp = 1
-let ibias = 1
-let iladder = 1
 meas tran icmp avg i(vddc) from=100n to=190n
-meas tran ibias avg i(vddb) from=100n to=190n
-meas tran iladder avg i(vrp) from=100n to=190n
 if tout > 0.5
   set failed = 1
   echo "no output edge"
@@ -145,19 +143,17 @@ if $failed = 0
   end
   let offset = $thr_zero - $ref_mv
   let icmpu = -1e6 * icmp
-  let ibiasu = -1e6 * ibias
-  let iladderu = -1e6 * iladder
+  let step_input = $maxstep / 2
   echo "threshold_mv = $thr_zero"
   echo "ref_mv = $ref_mv"
   echo "offset_mv = $&offset"
-  echo "trim_step_mv = $maxstep"
+  echo "trim_step_residue_mv = $maxstep"
+  echo "trim_step_input_mv = $&step_input"
   echo "trim_range_up_mv = $&up"
   echo "trim_range_down_mv = $&down"
   echo "trim_range_mv = $&range"
   echo "delay_ns = $&delay"
   echo "i_comparator_ua = $&icmpu"
-  echo "i_bias_ua = $&ibiasu"
-  echo "i_ladder_ua = $&iladderu"
 end
 .endc
 .end

@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-GAIN = 2
 SEARCH_TEMP, SEARCH_VDD = 27, 1.2
 CODES = (4, 128, 252)
 FULL_TRIM = 15
@@ -91,37 +90,44 @@ def trim_steps(name, temp, vdd):
     deck = (ROOT / "benches" / "comparator.sp").read_text().split("\n", 1)[1]
     deck = re.sub(r"(?m)^\.end\s*$", "", deck)
     body = "\n".join([header(temp, vdd), f'.include "{os.environ["SIGNOFF_NETLIST"]}"', deck])
-    values = simulate(name, body, ["trim_step_mv"])
-    return values["trim_step_mv"] / GAIN
+    values = simulate(name, body, ["trim_step_input_mv"])
+    return values["trim_step_input_mv"]
 
 
-def choose(offset, shifted):
-    """The trim value that best cancels offset, from the threshold with trim at +15.
+def choose(offset, plus, minus):
+    """The trim value that best cancels offset, from the thresholds with trim at +15 and -15.
 
-    The shift at +15 gives the trim's polarity and mean step; the range is taken as equal
-    both ways, and the margin is what is left of it after the offset.
+    Each direction's shift gives its polarity and mean step, and the code is taken from the
+    direction that opposes the offset. The margin is the smaller range less the offset, so
+    that it holds for an offset of either sign.
     """
-    shift = shifted - offset
-    if shift == 0:
-        raise SimulationError("the trim moved nothing")
-    value = max(-FULL_TRIM, min(FULL_TRIM, round(-offset / shift * FULL_TRIM)))
-    return value, abs(shift) - abs(offset)
+    plus_shift, minus_shift = plus - offset, minus - offset
+    if plus_shift == 0 or minus_shift == 0 or (plus_shift > 0) == (minus_shift > 0):
+        raise SimulationError("the trim does not move the threshold both ways")
+    shift, sign = (plus_shift, 1) if (plus_shift > 0) == (offset < 0) else (minus_shift, -1)
+    value = sign * max(0, min(FULL_TRIM, round(-offset / shift * FULL_TRIM)))
+    return value, min(abs(plus_shift), abs(minus_shift)) - abs(offset)
 
 
 def main():
     """Search at 27 C and 1.2 V on the corner's process, then hold the trim at the corner.
 
     The search takes the untrimmed thresholds at code 128 and the thresholds with both trims
-    at +15. The chosen codes are then held while the thresholds at codes 4, 128 and 252 are
-    taken at the corner itself.
+    at +15 and at -15. The chosen codes are then held while the thresholds at codes 4, 128
+    and 252 are taken at the corner itself.
     """
     corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     up0, down0 = thresholds("search_untrimmed", SEARCH_TEMP, SEARCH_VDD, 128, 0, 0)
-    up_full, down_full = thresholds("search_full", SEARCH_TEMP, SEARCH_VDD, 128, FULL_TRIM, FULL_TRIM)
-    trim_up, margin_up = choose(up0, up_full)
-    trim_down, margin_down = choose(down0, down_full)
+    up_plus, down_plus = thresholds("search_plus", SEARCH_TEMP, SEARCH_VDD, 128, FULL_TRIM, FULL_TRIM)
+    up_minus, down_minus = thresholds("search_minus", SEARCH_TEMP, SEARCH_VDD, 128, -FULL_TRIM, -FULL_TRIM)
+    trim_up, margin_up = choose(up0, up_plus, up_minus)
+    trim_down, margin_down = choose(down0, down_plus, down_minus)
     print(f"untrimmed_up_mv = {up0:.4f}")
     print(f"untrimmed_dn_mv = {down0:.4f}")
+    print(f"range_up_plus_mv = {up_plus - up0:.4f}")
+    print(f"range_up_minus_mv = {up_minus - up0:.4f}")
+    print(f"range_dn_plus_mv = {down_plus - down0:.4f}")
+    print(f"range_dn_minus_mv = {down_minus - down0:.4f}")
     print(f"trim_up_code = {trim_up}")
     print(f"trim_dn_code = {trim_down}")
 
