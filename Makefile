@@ -63,7 +63,7 @@ mismatch30: all
 # each block's shortest bench where the specification's ranges cross
 crossings: all
 	@echo "block benches at the range crossings: about 10 CPU-minutes"
-	signoff sim benches/crossings.toml ota_stb comparator cdac reset_leakage -j $(JOBS) --out build/crossings
+	signoff sim benches/crossings.toml ota_stb comparator cdac reset_leakage power -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build
