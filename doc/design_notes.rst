@@ -108,6 +108,35 @@ Systematic offset of the comparator's gain stage
    A 4u/0.5u gain device gave 1.65 mV of systematic offset and a matched 16u/2u one a
    150 ns delay. 8u/1u gives 0.9 mV and 71 ns.
 
+Trim step that grew with temperature
+   The trim unit current came from iref while the pair's gm falls with temperature, so the
+   input-referred step grew from 0.65 mV at typ to 0.83 to 0.89 mV at fast_hot, and a code
+   set at 27 C over-corrected at 105 C in proportion to the code. A 13.5 kOhm rppd now
+   sits between the ib pin and the bias diode, and the trim units (1u/20u) take their gate
+   from the pin, 27 mV above the diode, so the unit current falls with temperature as the
+   pair's gm does. The ratio of the 15-code span at 105 C to that at 27 C went from 1.26 to
+   about 1.01 at tt, and is 1.07 to 1.11 at ff with 1.32 V, about 5% of it from the supply.
+   Units of 4u/4u were tried and dropped, since they raised the ff ratio to 1.14. The bias
+   diode is now 11 fingers of 2u/4u and each tail and the gain sink 22.
+
+Trim search outside the ramp
+   Measured both ways, the search with the trim at -15 failed for samples 2, 3 and 6 at
+   fast_hot (``measure dn_off out of interval``), because the full trim and the offset
+   left the 3.5 LSB ramp of the threshold bench. The ramp is now 5 LSB.
+
+Thresholds that move with the code
+   Both thresholds of a sample move together with the code, so the cause is a gain error
+   between C_IN and the array and not the comparators. Over the 8 samples at typ the
+   thresholds move by -0.8 mV on average from code 4 to code 252, and by 2.35 mV in sample
+   6, about 0.2% of full scale. This spread is what cap_cmim unit mismatch gives between
+   two 16-unit arrays, and it now sets the worst threshold error at every corner. It is not
+   reduced yet; larger units would cut it at the cost of loop delay and reset stability.
+
+Slow operating point at slow_cold
+   One trim run at slow_cold (sample 1, code 4) took 922 s, because its operating point
+   failed with a singular matrix in the bias ladder and ngspice fell back to a transient.
+   This is not mended yet.
+
 Layout
 ------
 
@@ -128,6 +157,13 @@ Gate contacts at one end only
    With the top or bottom gate contacts left out, the generator shifts the diffusion toward
    the uncontacted end, and the kit's DRC deck reported pSD.i and pSD.j in the reset
    switch. Every device there has both gate contacts and is wired at one end.
+
+Comparator layout
+   LVS first counted 56 NMOS against 55, because the bias diode's last drain stripe lay
+   beyond its gate bar, and found the sink rails joined only through the substrate. The
+   gate bar now covers the stripe and metal1 straps join the rails at both ends. Magic
+   writes the rppd without EXTBlock (111/0), so the script adds that layer around the
+   resistor's marker after writing the GDS.
 
 Small pads
    Unused gate contacts and via landings narrower than the metal area and enclosure rules
