@@ -128,9 +128,11 @@ Thresholds that move with the code
    Both thresholds of a sample move together with the code, so the cause is a gain error
    between C_IN and the array and not the comparators. Over the 8 samples at typ the
    thresholds move by -0.8 mV on average from code 4 to code 252, and by 2.35 mV in sample
-   6, about 0.2% of full scale. This spread is what cap_cmim unit mismatch gives between
-   two 16-unit arrays, and it now sets the worst threshold error at every corner. It is not
-   reduced yet; larger units would cut it at the cost of loop delay and reset stability.
+   6, about 0.2% of full scale. The spread over samples points to cap_cmim unit mismatch
+   between C_IN and the array, since the plan's 1%/sqrt(um2) gives a ratio sigma of about
+   0.06%, or 0.7 mV from code 4 to code 252, but no run has isolated it. It now sets the
+   worst threshold error at every corner and is not reduced yet. Larger units would cut it
+   at the cost of loop delay and reset stability.
 
 Slow operating point at slow_cold
    One trim run at slow_cold (sample 1, code 4) took 922 s, because its operating point
