@@ -213,7 +213,11 @@ phases than the benches themselves take.
      - Threshold error after trim reached 3.10 mV with 30 samples at fast_hot, because the
        trim step grew with temperature and the thresholds moved with the code.
      - thin margin on threshold_error_8b
-     - DRAFT
+     - The trim units take their gate from the ib pin above a 13.5 kOhm rppd in series
+       with the bias diode, so the unit current falls with temperature as the pair's gm
+       does (span at 105 C against 27 C from 1.26 to about 1.01 at tt). The search runs
+       at +15 and -15. The code dependence comes from C_IN against the array and is not
+       reduced yet.
      - Rows threshold_error_8b, trim_step and trim_range_margin at every corner with 8
        samples, the trim measured at +15 and -15. Row comparator_trim_step on the drawn
        comparator alone. ``make mismatch30`` runs 30 samples at fast_hot and slow_cold
