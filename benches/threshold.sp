@@ -1,7 +1,7 @@
 .include ../spice/junco_level.sp
 .include static_harness.sp
 
-.param lsb=4.6875m opened=6u level={(code-128)*lsb} travel={5*lsb} rate={1*lsb/1u}
+.param lsb=4.6875m opened=6u level={(code-128)*lsb} travel={span*lsb} rate={1*lsb/1u}
 .param rising={opened+1.5u} peak={rising+2*travel/rate} falling={peak+2*travel/rate}
 vinput input 0 pwl(0 {level-travel} {rising} {level-travel} {peak} {level+travel} {falling} {level-travel})
 

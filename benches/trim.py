@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 SEARCH_TEMP, SEARCH_VDD = 27, 1.2
 CODES = (4, 128, 252)
 FULL_TRIM = 15
+# input travel each side of the level, in LSB: the full trim and the offset need 5, while
+# the untrimmed and trimmed thresholds lie within 1 LSB of the ideal ones
+SPAN_FULL, SPAN_NEAR = 5, 3
 
 
 class SimulationError(Exception):
@@ -72,11 +75,11 @@ def simulate(name, body, wanted):
     return values
 
 
-def thresholds(name, temp, vdd, code, trim_up, trim_down):
+def thresholds(name, temp, vdd, code, trim_up, trim_down, span=SPAN_NEAR):
     body = "\n".join([
         header(temp, vdd),
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        f".param code={code} mode6=0",
+        f".param code={code} mode6=0 span={span}",
         f".param {trim_bits('tu', trim_up)} {trim_bits('td', trim_down)}",
         flattened(ROOT / "benches" / "threshold.sp"),
     ])
@@ -118,8 +121,8 @@ def main():
     """
     corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     up0, down0 = thresholds("search_untrimmed", SEARCH_TEMP, SEARCH_VDD, 128, 0, 0)
-    up_plus, down_plus = thresholds("search_plus", SEARCH_TEMP, SEARCH_VDD, 128, FULL_TRIM, FULL_TRIM)
-    up_minus, down_minus = thresholds("search_minus", SEARCH_TEMP, SEARCH_VDD, 128, -FULL_TRIM, -FULL_TRIM)
+    up_plus, down_plus = thresholds("search_plus", SEARCH_TEMP, SEARCH_VDD, 128, FULL_TRIM, FULL_TRIM, SPAN_FULL)
+    up_minus, down_minus = thresholds("search_minus", SEARCH_TEMP, SEARCH_VDD, 128, -FULL_TRIM, -FULL_TRIM, SPAN_FULL)
     trim_up, margin_up = choose(up0, up_plus, up_minus)
     trim_down, margin_down = choose(down0, down_plus, down_minus)
     print(f"untrimmed_up_mv = {up0:.4f}")
