@@ -7,12 +7,12 @@ periodic refresh is armed and takes one more step, whose sample starts that refr
 """
 
 import os
-import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy
+
+from decks import SimulationError, check, flattened, run
 
 ROOT = Path(__file__).resolve().parents[1]
 LSB = 0.6 / 128
@@ -32,22 +32,6 @@ MOVE_IN = 55.5e-6
 MODE_CHANGE = 57e-6
 MODE_STEP = 60e-6
 EDGE = 1e-9
-
-
-class SimulationError(Exception):
-    pass
-
-
-def flattened(path):
-    """A deck file with its relative .include lines read in."""
-    lines = []
-    for line in path.read_text().split("\n"):
-        match = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
-        if match and not match[1].startswith("/"):
-            lines.append(flattened((path.parent / match[1]).resolve()))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
 
 
 def step_times(bits):
@@ -190,10 +174,7 @@ def main():
     for name, (process, log) in started.items():
         process.wait()
         log.close()
-        text = (folder / f"{name}.log").read_text()
-        errors = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
-        if process.returncode or errors:
-            raise SimulationError(f"{name}: ngspice failed: {(errors or [f'exit {process.returncode}'])[0].strip()}")
+        check(name, process.returncode, (folder / f"{name}.log").read_text())
 
     found, after = {}, {}
     for name, (bits, _) in runs.items():
@@ -217,9 +198,7 @@ def main():
     print(f"settled_at_park_lsb = {settled:.4f}")
     return 0
 
+
+
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

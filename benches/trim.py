@@ -3,8 +3,9 @@
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
+
+from decks import SimulationError, check, flattened, run
 
 ROOT = Path(__file__).resolve().parents[1]
 SEARCH_TEMP, SEARCH_VDD = 27, 1.2
@@ -15,34 +16,12 @@ FULL_TRIM = 15
 SPAN_FULL, SPAN_NEAR = 5, 3
 
 
-class SimulationError(Exception):
-    pass
-
-
 def header(temp, vdd):
     """The corner's header with its temperature and supply replaced."""
     text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
     text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
     return text
-
-
-def flattened(path, seen=()):
-    """A deck file with the project's .include lines read in, each relative to its own file.
-
-    ngspice looks an included name up along its source path first, where a bench of the same
-    name can shadow the cell file, so the files are read in here.
-    """
-    lines = []
-    for line in path.read_text().split("\n"):
-        match = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
-        if match and not match[1].startswith("/"):
-            included = (path.parent / match[1]).resolve()
-            if included not in seen:
-                lines.append(flattened(included, (*seen, included)))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
 
 
 def trim_bits(prefix, value):
@@ -60,9 +39,7 @@ def simulate(name, body, wanted):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
-    if done.returncode or errors:
-        raise SimulationError(f"{name}: ngspice failed: {(errors or [f'exit {done.returncode}'])[0].strip()}")
+    check(name, done.returncode, log)
     values = {}
     for key, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log):
         try:
@@ -148,8 +125,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -1,0 +1,42 @@
+"""Pieces shared by the command benches that write and run their own ngspice decks."""
+
+import re
+import sys
+
+
+class SimulationError(Exception):
+    pass
+
+
+def flattened(path, seen=()):
+    """A deck file with the project's .include lines read in, each relative to its own file.
+
+    ngspice looks an included name up along its source path first, where a bench of the same
+    name can shadow the cell file, so the files are read in here.
+    """
+    lines = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"""(?i)\s*\.include\s+['"]?([^'"\s]+)""", line)
+        if match and not match[1].startswith("/"):
+            included = (path.parent / match[1]).resolve()
+            if included not in seen:
+                lines.append(flattened(included, (*seen, included)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def check(name, returncode, log):
+    """Raise if ngspice exited badly or its log reports an error."""
+    errors = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|timestep too small|aborted", line)]
+    if returncode or errors:
+        raise SimulationError(f"{name}: ngspice failed: {(errors or [f'exit {returncode}'])[0].strip()}")
+
+
+def run(main):
+    """Exit with main's status, or with 1 and the reason when a simulation failed."""
+    try:
+        sys.exit(main())
+    except (SimulationError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
