@@ -167,6 +167,14 @@ Comparator layout
    writes the rppd without EXTBlock (111/0), so the script adds that layer around the
    resistor's marker after writing the GDS.
 
+Wire loads after extraction
+   The extraction of each drawn cell holds its own wiring, for example 26.9 fF on each OTA
+   output inside the cell. The estimated loads in spice/frontend.sp, spice/cdac.sp and
+   spice/junco_level.sp stand for the routes between blocks (the OTA outputs to the reset
+   switch, C_FB and the comparators, the bias and reference lines, the summing nodes across
+   the array, the controller's lines). No layout covers those routes yet, so every one of
+   them stays until the top level is drawn.
+
 Small pads
    Unused gate contacts and via landings narrower than the metal area and enclosure rules
    gave M1.d, M2.d, M4.d, M2.b, M3.b, V1.c1, M2.c1 and V2.c1 errors. Pads are at least
@@ -223,6 +231,81 @@ Measure results used inside the control section
    A ``.meas`` result is not a control-section vector, so a measure that used it failed and
    ngspice then ran the analysis a second time with the co-simulation already spent. Such
    measures are now made in the control section, with ``.csparam`` for the deck's times.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once outside CI at the corners where the
+specification's ranges cross (``make crossings``, configuration benches/crossings.toml, on
+2026-12-23). The drawn OTA and reset switch were extracted in every run, and the comparator
+in its own and the power runs. No block stopped working and no row was missed there, so no
+case was added as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - slow_cold
+     - fast_hot at 1.08 V
+     - ss, -40 C, bcs passives
+     - ff, 105 C, wcs passives
+   * - OTA phase margin, reset (deg)
+     - 60 or more
+     - 73.4
+     - 71.7
+     - 73.1
+     - 71.7
+   * - CMFB phase margin (deg)
+     - 45 or more
+     - 67.8
+     - 67.3
+     - 64.5
+     - 70.0
+   * - cdac crossing code at +100 mV
+     - 149
+     - 149
+     - 149
+     - 149
+     - 149
+   * - reset switch droop, nodes 6 mV apart (LSB)
+     - 0.25 or less
+     - 0.0009
+     - 0.131
+     - 0.0008
+     - 0.092
+   * - reset switch resistance (kOhm)
+     - 2 or less
+     - 1.54
+     - 0.52
+     - 1.54
+     - 0.32
+   * - comparator trim step, input-referred (mV)
+     - 1.5 or less
+     - 0.734
+     - 0.562
+     - 0.648
+     - 0.647
+   * - comparator trim range, residue (mV)
+     -
+     - 20.5
+     - 16.7
+     - 18.4
+     - 19.3
+   * - comparator delay (ns)
+     -
+     - 100
+     - 91
+     - 100
+     - 104
+   * - static power (uW)
+     - 160 or less at typ
+     - 98.5
+     - 117.1
+     - 100.2
+     - 146.2
+
+These runs are nominal, without mismatch samples.
 
 Simulation time
 ---------------
