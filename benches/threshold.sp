@@ -6,7 +6,11 @@
 vinput input 0 pwl(0 {level-travel} {rising} {level-travel} {peak} {level+travel} {falling} {level-travel})
 
 .save v(input) v(up) v(dn)
-.tran 10n {falling+0.3u}
+* The transient starts from zero charge (uic) where the supply ramp of static_harness.sp
+* starts. The operating point with the supply at zero and the references already on
+* forward-biases the switch wells, and at slow_cold ngspice fell back to a transient
+* operating point that ran for tens of minutes.
+.tran 10n {falling+0.3u} uic
 
 * each threshold is taken halfway between its rising and falling toggles, so that
 * the comparators' delay cancels

@@ -134,10 +134,14 @@ Thresholds that move with the code
    worst threshold error at every corner and is not reduced yet. Larger units would cut it
    at the cost of loop delay and reset stability.
 
-Slow operating point at slow_cold
-   One trim run at slow_cold (sample 1, code 4) took 922 s, because its operating point
-   failed with a singular matrix in the bias ladder and ngspice fell back to a transient.
-   This is not mended yet.
+Slow operating point of the threshold decks
+   At slow_cold the operating point of a threshold deck failed with a singular matrix in
+   the bias ladder, and ngspice fell back to a transient operating point. One such deck
+   took 922 s while the comparator was drawn, and in the CI run of 2026-12-23 sample 1 at
+   slow_cold passed the 30-minute limit of the trim command, so the trim rows had no
+   figure. With the supply at zero and the references on, the switch wells are forward
+   biased, as in the droop deck. The threshold deck now starts from zero charge with the
+   supply ramp (uic), and the trim bench may run for 60 minutes.
 
 Layout
 ------
@@ -307,12 +311,33 @@ case was added as a row.
 
 These runs are nominal, without mismatch samples.
 
+Mismatch runs outside CI
+------------------------
+
+``make mismatch30`` runs trim and droop with 30 mismatch samples at fast_hot and slow_cold.
+Its droop half was run on 2026-12-23 as ``signoff sim signoff/junco.toml droop --corner
+fast_hot,slow_cold --samples 30`` with the three cells extracted. Every one of the 60
+samples met the row. The worst was 0.112 LSB at fast_hot (sample 10) and 0.014 LSB at
+slow_cold (sample 8), against 0.017 to 0.75 LSB at fast_hot for the circuit before the
+reset switch change.
+
+Its trim half has not been run to the end. The runs that finished are these. While the
+comparator was drawn, ``signoff sim signoff/junco.toml trim --corner fast_hot --samples
+30`` finished 14 samples before it was stopped, with the comparator schematic and a 5 LSB
+ramp in every threshold deck. None was above 2.3 mV, the worst error was 1.72 mV (sample
+13, code 252), the largest step 0.64 mV and the least range margin 3.75 mV (sample 10).
+The same command at slow_cold finished 4 samples, worst error 0.94 mV. With the three cells
+extracted, a later run finished 4 samples at fast_hot, worst error 0.95 mV. Samples 1 to 8
+of these seeds are the CI samples.
+
 Simulation time
 ---------------
 
-ngspice prints the analysis time of each whole-converter deck (``rusage time``), on one
-thread. In the run of ``bash .ci/run`` on a clean clone on 8 cores on 2026-12-23, with
-eight simulations sharing them, the function deck at typical took 336 s for 76 us of the
-converter from power-up, each triangle deck 314 to 348 s, and each loopdelay deck 732 to
-779 s, most of it in the 150 us that its last step waits for the periodic refresh to arm.
-The loopdelay decks set the wall time of the sign-off run, 1490 s for the whole of CI.
+ngspice prints the analysis time of each deck on one thread. In the CI run of 2026-12-23,
+with the three cells extracted, each 8-bit loopdelay deck (174 us) took about 680 s, each
+threshold deck of the trim bench 40 to 60 s with seven of them in a trim run, and a
+threshold deck whose operating point fell back to a transient up to 487 s or more. The
+extracted comparator has 165 devices against 73 in its sheet, since the extraction keeps
+every finger apart, so each front-end deck runs about twice as long as on the schematic.
+The spec check of the converter's configuration took 4166 s, with other runs sharing the
+cores for its last 45 minutes.

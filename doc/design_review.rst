@@ -191,8 +191,8 @@ phases than the benches themselves take.
        the OTA offset between the summing nodes unbalances it. The dummies are gone and the
        inner PMOS is a 10 um two-finger device with the summing node on its shared drain,
        which cuts the slope from 1.8 to about 0.4 pA/mV.
-     - Row droop at every corner with 8 mismatch samples, codes 8, 128 and 248, on the
-       drawn reset switch and OTA. Row reset_switch_droop on the drawn cell alone.
+     - Rows droop (8 mismatch samples at typ) and droop_every_corner (8 samples at the
+       other corners), codes 8, 128 and 248, on the drawn reset switch and OTA. Row reset_switch_droop on the drawn cell alone.
        ``make mismatch30`` runs 30 samples at fast_hot and slow_cold outside CI.
    * - D2
      - dt is held within 5/8 tick of the clock count, so the carried remainder is never

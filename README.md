@@ -25,56 +25,95 @@ the DAC and records delta-t whenever the residue leaves the window.
  therm[14:0], fine[15:0], park, ota_rst, mode_sel ◄─────────────────────────────────  dir, overrange
 ```
 
-| block | view | file |
-|---|---|---|
-| ota | xschem | xschem/ota.sch |
-| reset_switch | xschem | xschem/reset_switch.sch |
-| comparator | xschem | xschem/comparator.sch |
-| bias | xschem | xschem/bias.sch |
-| dac_unit, dac_fine, rstring, input_switch | xschem | xschem/*.sch |
-| cdac, frontend, junco_level | SPICE | spice/*.sp |
-| controller | SystemVerilog | rtl/controller.sv |
+| block | view | file | layout |
+|---|---|---|---|
+| ota | xschem | xschem/ota.sch | layout/ota.tcl |
+| reset_switch | xschem | xschem/reset_switch.sch | layout/reset_switch.tcl |
+| comparator | xschem | xschem/comparator.sch | layout/comparator.tcl |
+| bias | xschem | xschem/bias.sch | |
+| dac_unit, dac_fine, rstring, input_switch | xschem | xschem/*.sch | |
+| cdac, frontend, junco_level | SPICE | spice/*.sp | |
+| controller | SystemVerilog | rtl/controller.sv | |
 
+The sheets are the sources and are edited in xschem. Each drawn cell has one Magic Tcl
+script that places the kit's devices and draws the wiring, with common-centroid input pairs,
+dummies, guard rings and sides mirrored about the centre. make builds the layouts into
+build/layout/. The drawn cells are simulated from their extracted layouts in every
+converter run, and the array, ladder and bias stay schematic with estimated wire loads on
+the routes between blocks.
+
+| ota | reset_switch | comparator |
+|---|---|---|
+| ![ota](doc/figures/ota_layout.png) | ![reset switch](doc/figures/reset_switch_layout.png) | ![comparator](doc/figures/comparator_layout.png) |
+
+The pictures are written by doc/figures/layout_png.py from the built layouts.
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem, with
-junction areas and estimated wire loads, no layout) in the run of `bash .ci/run` on a clean
-clone on 2026-12-23 (`signoff run signoff/junco.toml`, 1490 s of wall time on 8 cores). The
-worst value over the corners typ, slow_cold, slow_hot and fast_hot is given, and over 8
-mismatch samples where the row has them.
+Figures come from the run of `bash .ci/run` on a clean clone on 2026-12-23
+(`signoff run` on the four configurations), unless a row names another run. In every
+converter run the OTA, the reset switch and the comparators are their extracted layouts,
+and the bias block, the array and the ladder are schematic with estimated wire loads
+(signoff calls such a run schematic). The worst value is over the corners typ, slow_cold,
+slow_hot and fast_hot, and over 8 mismatch samples where the row has them.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| loop delay, 8-bit mode | 1 us or less | 0.528 us | slow_hot | met, schematic |
-| window threshold error after trim, 8-bit mode | 2.3 mV or less | 2.03 mV | fast_hot, sample 8 | met, schematic |
-| trim step, input-referred | 1.5 mV or less | 0.889 mV | fast_hot, sample 6 | met, schematic |
-| trim range less untrimmed offset | 0 mV or more | 6.04 mV | slow_cold, sample 8 | met, schematic |
-| triangle, missed crossings | 0 | 0 | every corner | met, schematic |
-| triangle, extra crossings | 0 | 0 | every corner | met, schematic |
-| triangle, delta-t error | 1 period or less | 0.375 | every corner | met, schematic |
-| droop over 200 us | 0.25 LSB or less | 0.0025 LSB | fast_hot | met, schematic |
-| static power | 160 uW or less | 123.4 uW | typ | met, schematic |
-| function from power-up, code error | 1 LSB or less | 0 | typ | met, schematic |
-| function, missed crossings | 0 | 0 | typ | met, schematic |
-| function, extra crossings | 0 | 0 | typ | met, schematic |
-| OTA phase margin, reset and tracking | 60 deg or more | 71.4 deg | fast_hot | met, schematic |
-| CMFB phase margin | 45 deg or more | 67.4 deg | fast_hot | met, schematic |
-| loop delay, 6-bit mode (stretch) | 0.5 us or less | 0.529 us | slow_hot | missed, schematic |
-| model SNDR, model loop delay, model ENOB | | | | not built yet |
-| controller bench, reset test, flow slack and routing | | | | not built yet |
+| row | limit | worst | where | view | status |
+|---|---|---|---|---|---|
+| loop delay, 8-bit mode, eight clock phases | 1 us or less | 0.651 us | slow_hot | extracted core | met |
+| window threshold error after trim, 8-bit mode | 2.3 mV or less | 1.92 mV | fast_hot, sample 6 | extracted core | met in 31 of 32 runs, see below |
+| trim step, input-referred | 1.5 mV or less | 0.773 mV | slow_cold, sample 4 | extracted core | met in 31 of 32 runs |
+| trim range less untrimmed offset | 0 mV or more | 5.72 mV | fast_hot, sample 7 | extracted core | met in 31 of 32 runs |
+| triangle, missed crossings | 0 | 0 | every corner | extracted core | met |
+| triangle, extra crossings | 0 | 0 | every corner | extracted core | met |
+| triangle, delta-t error | 1 period or less | 0.375 | every corner | extracted core | met |
+| droop over 200 us, 8 samples at typ | 0.25 LSB or less | 0.0122 LSB | typ, sample 6 | extracted core | met |
+| droop over 200 us, 30 samples | 0.25 LSB or less | 0.112 LSB | fast_hot, sample 10 | extracted core | met, 30-sample run |
+| static power | 160 uW or less | 121.8 uW | typ | extracted core | met |
+| function from power-up, code error | 1 LSB or less | 0 | typ | extracted core | met |
+| function, missed and extra crossings | 0 | 0 | typ | extracted core | met |
+| OTA phase margin, reset and tracking | 60 deg or more | 71.4 deg | fast_hot | extracted OTA and switch | met |
+| CMFB phase margin | 45 deg or more | 66.9 deg | fast_hot | extracted OTA and switch | met |
+| OTA alone, tracking phase margin | 60 deg or more | 86.8 deg | fast_hot | extracted | met |
+| reset switch alone, droop | 0.25 LSB or less | 0.127 LSB | fast_hot | extracted | met, run after CI |
+| comparator alone, trim step | 1.5 mV or less | 0.773 mV | slow_cold, sample 4 | extracted | met |
+| loop delay, 6-bit mode (stretch) | 0.5 us or less | 0.567 us | slow_hot | extracted core | missed |
+| model SNDR, model loop delay, model ENOB | | | | | not built yet |
+| controller bench, reset test, flow slack and routing | | | | | not built yet |
+
+The trim rows have no figure in that run. At slow_cold, sample 1 of the trim bench ran into
+ngspice's transient fallback for the operating point of one threshold deck and passed the
+30-minute limit of the command. The worst values above are over the 31 runs that finished.
+The threshold decks now start from zero charge with the supply ramp, as the droop deck
+does. The droop row's samples run at typ only, so an own row (droop_every_corner) holds the
+8 samples at the other three corners. The rows of the OTA, reset switch and comparator
+alone come from their own configurations in the same run, where their samples run at typ.
+The reset switch's figure at the other corners comes from `signoff run
+signoff/reset_switch.toml` with its own every-corner row after that run, and the
+comparator's from `signoff sim signoff/comparator.toml comparator --corner
+typ,slow_cold,slow_hot,fast_hot --samples 8` while the cell was drawn.
+The 30-sample droop row comes from `signoff sim signoff/junco.toml droop --corner
+fast_hot,slow_cold --samples 30` on the same day, the trim half of `make mismatch30` from
+the runs listed in doc/design_notes.rst.
 
 The project's own rows hold findings of the design review in the same run: the residue
-changes sign at code 149 for +100 mV (typ), the summing-node common mode is within 5.5 mV
+changes sign at code 149 for +100 mV (typ), the summing-node common mode is within 4.8 mV
 of vcm when the reset switches first open (fast_hot), a sample that starts the periodic
-refresh is settled within 0.028 LSB when the array parks (slow_hot), and the function
-record holds one refresh at an idle input of +302 mV (typ). Open items are listed in
-signoff/pending.
+refresh is settled within 0.083 LSB when the array parks (fast_hot), the function record
+holds one refresh at an idle input of +302 mV (typ), and idle inputs of -0.5 V and near
+full scale give no missed or extra crossing through the refresh after the power-up walk
+(slow_cold, and fast_hot near full scale). Open items are listed in signoff/pending.
+
+That run took 4326 s and failed on the trim time-out. For its last 45 minutes the
+30-sample runs of this work shared its 8 cores, so its wall time is high, and CI has not
+yet passed within the 30 minutes it aims at. The extracted comparators carry every finger
+as its own device, which doubles the simulation time of every front-end deck, and the 32
+trim runs of seven simulations each take about half of all CPU time.
 
 ## Use
 
 Two commands do everything on a fresh machine of this kind (ngspice, Icarus Verilog,
-xschem, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff` on the path). The first runs
+xschem, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, the IHP SG13G2 kit
+under `$PDK_ROOT` and `signoff` on the path). The first runs
 the whole converter at the typical corner from power-up and prints its codes and delta-t:
 
     make function
@@ -84,6 +123,11 @@ runs `signoff run` on every configuration in signoff/, runs the measurement's ow
 and prints the open items:
 
     make check
+
+Longer runs are make targets outside CI, whose results are recorded in
+doc/design_notes.rst. `make mismatch30` runs trim and droop with 30 mismatch samples at
+fast_hot and slow_cold, and `make crossings` runs each block's shortest bench at the corners
+where the specification's ranges cross (benches/crossings.toml).
 
 `signoff` is a tool this project needs: the project's sign-off command, installed on the
 machine and never edited here. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -110,7 +154,9 @@ sign-off.
 
 ## Repository
 
-Benches are plain ngspice decks in benches/, with the trim search in benches/trim.py. The
+Benches are plain ngspice decks in benches/, with the trim search in benches/trim.py and
+the loop delay over clock phases in benches/loopdelay.py, each a command that simulates its
+own decks. Planted faults are patches in tests/faults/, applied by `signoff run` to a copy. The
 whole-converter decks run the controller RTL in ngspice's d_cosim through Icarus Verilog.
 python/junco_level/record.py compares a converter run with the ideal level-crossing record
 of its input (missed and extra crossings, code error, delta-t error), with its tests in
