@@ -60,9 +60,9 @@ slow_hot and fast_hot, and over 8 mismatch samples where the row has them.
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
 | loop delay, 8-bit mode, eight clock phases | 1 us or less | 0.651 us | slow_hot | extracted core | met |
-| window threshold error after trim, 8-bit mode | 2.3 mV or less | 1.92 mV | fast_hot, sample 6 | extracted core | met in 31 of 32 runs, see below |
-| trim step, input-referred | 1.5 mV or less | 0.773 mV | slow_cold, sample 4 | extracted core | met in 31 of 32 runs |
-| trim range less untrimmed offset | 0 mV or more | 5.72 mV | fast_hot, sample 7 | extracted core | met in 31 of 32 runs |
+| window threshold error after trim, 8-bit mode | 2.3 mV or less | 1.92 mV | fast_hot, sample 6 | extracted core | met, see below |
+| trim step, input-referred | 1.5 mV or less | 0.773 mV | slow_cold, sample 4 | extracted core | met |
+| trim range less untrimmed offset | 0 mV or more | 5.72 mV | fast_hot, sample 7 | extracted core | met |
 | triangle, missed crossings | 0 | 0 | every corner | extracted core | met |
 | triangle, extra crossings | 0 | 0 | every corner | extracted core | met |
 | triangle, delta-t error | 1 period or less | 0.375 | every corner | extracted core | met |
@@ -82,9 +82,12 @@ slow_hot and fast_hot, and over 8 mismatch samples where the row has them.
 
 The trim rows have no figure in that run. At slow_cold, sample 1 of the trim bench ran into
 ngspice's transient fallback for the operating point of one threshold deck and passed the
-30-minute limit of the command. The worst values above are over the 31 runs that finished.
-The threshold decks now start from zero charge with the supply ramp, as the droop deck
-does. The droop row's samples run at typ only, so an own row (droop_every_corner) holds the
+30-minute limit of the command. The threshold decks now start from zero charge with the
+supply ramp, as the droop deck does, which gave the same figures to 0.0002 mV in a rerun
+of samples 1 and 2 at typ, slow_hot and fast_hot. The worst values above are over the 31
+runs that finished in CI and that rerun at slow_cold (`signoff sim signoff/junco.toml trim
+--corner slow_cold --samples 2`), where sample 1 gave 0.680 mV of threshold error, a step
+of 0.763 mV and at least 8.76 mV of range margin. The droop row's samples run at typ only, so an own row (droop_every_corner) holds the
 8 samples at the other three corners. The rows of the OTA, reset switch and comparator
 alone come from their own configurations in the same run, where their samples run at typ.
 The reset switch's figure at the other corners comes from `signoff run
