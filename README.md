@@ -55,7 +55,8 @@ Figures come from the run of `bash .ci/run` on a clean clone on 2026-12-23
 converter run the OTA, the reset switch and the comparators are their extracted layouts,
 and the bias block, the array and the ladder are schematic with estimated wire loads
 (signoff calls such a run schematic). The worst value is over the corners typ, slow_cold,
-slow_hot and fast_hot, and over 8 mismatch samples where the row has them.
+slow_hot and fast_hot, and over 8 mismatch samples where the row has them. In the view
+column, extracted core means those three cells extracted and the rest schematic.
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
