@@ -199,6 +199,5 @@ def main():
     return 0
 
 
-
 if __name__ == "__main__":
     run(main)
