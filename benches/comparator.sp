@@ -71,7 +71,8 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   alter vt2 dc = $&v2
   alter vt1 dc = $&v1
   alter vt0 dc = $&v0
-  dc vdp -20m 30m 0.1m
+  * three sweeps, each finer and narrower, so that each point costs where it counts
+  dc vdp -20m 30m 0.5m
   let coarse = 1
   meas dc coarse when v(out)=$vhalf rise=1
   if coarse > 0.5
@@ -79,8 +80,18 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
     echo "no crossing at index $index"
     let coarse = 0
   end
-  let lo = coarse - 0.15m
-  let hi = coarse + 0.15m
+  let lo = coarse - 0.6m
+  let hi = coarse + 0.6m
+  dc vdp $&lo $&hi 20u
+  let middle = 1
+  meas dc middle when v(out)=$vhalf rise=1
+  if middle > 0.5
+    set failed = 1
+    echo "no middle crossing at index $index"
+    let middle = 0
+  end
+  let lo = middle - 25u
+  let hi = middle + 25u
   dc vdp $&lo $&hi 1u
   let fine = 1
   meas dc fine when v(out)=$vhalf rise=1

@@ -6,7 +6,7 @@ binp inp_source 0 v = {vcm} + 0.5*{idle}
 binn inn_source 0 v = {vcm} - 0.5*{idle}
 
 .save v(inp_source) v(inn_source)
-.tran 5n {finish}
+.tran 20n {finish}
 
 .control
 run

@@ -14,7 +14,7 @@ binp inp_source 0 v = vcm + 0.5*(idle + (time > start ? swing*sin(6.283185307*(t
 binn inn_source 0 v = vcm - 0.5*(idle + (time > start ? swing*sin(6.283185307*(time-start)/period) : 0))
 
 .save v(inp_source) v(inn_source)
-.tran 5n 76u
+.tran 20n 76u
 
 .control
 run

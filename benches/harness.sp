@@ -20,10 +20,21 @@ riref_source vdd iref 20meg
 rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
-* clock with 1 ns edges through 100 Ohm
-vclock clock_source 0 pulse(0 {vdd} {clock_start} 1n 1n 61.5n 125n)
-rclock clock_source clk 100
-cclock clk 0 5f
+* The clock is a digital oscillator whose rising edges come half a nanosecond after
+* clock_start and every 125 ns after it, where an analog clock with 1 ns edges crosses vdd/2.
+* An analog clock put four breakpoints in every period, after each of which ngspice restarts
+* with a tiny step, and that took two thirds of the time points of every deck.
+vclock_control clock_control 0 0
+aclock clock_control d_clk clock
+.model clock d_osc(cntl_array=[-1 1] freq_array=[8e6 8e6] duty_cycle=0.5
++ init_phase={360*(62e-9-clock_start)/125e-9} rise_delay=1e-12 fall_delay=1e-12)
+
+* One breakpoint 1 ns before each clock edge keeps the analog step across the edge short.
+* Icarus cannot go back in time: without it, ngspice rejected steps across an edge that
+* Icarus had already passed, and printed time reversal errors.
+vclock_guard clock_guard 0 pwl(0 0 62.5n 1 125n 0) td={clock_start-0.5n} r=0
+rclock_guard clock_guard 0 1meg
+
 vreset reset_source 0 pwl(0 0 {release} 0 {release+1n} {vdd})
 rreset reset_source rst_n 100
 creset rst_n 0 5f
@@ -50,7 +61,7 @@ xdut vinp vinn vrefp vrefn vcm iref
 + ota_rst park mode_sel up dn vdd 0 junco_level
 
 * controller, Icarus in lockstep with the analog
-ainputs [clk rst_n mode6 up dn] [d_clk d_rst_n d_mode6 d_up d_dn] sense
+ainputs [rst_n mode6 up dn] [d_rst_n d_mode6 d_up d_dn] sense
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 acontroller [d_clk d_rst_n d_mode6 d_up d_dn]
 + [d_therm14 d_therm13 d_therm12 d_therm11 d_therm10 d_therm9 d_therm8 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1 d_therm0 d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_ota_rst d_park d_mode_sel code7 code6 code5 code4 code3 code2 code1 code0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 valid dir overrange] controller

@@ -10,7 +10,9 @@ vinput input 0 pwl(0 {level-travel} {rising} {level-travel} {peak} {level+travel
 * starts. The operating point with the supply at zero and the references already on
 * forward-biases the switch wells, and at slow_cold ngspice fell back to a transient
 * operating point that ran for tens of minutes.
-.tran 10n {falling+0.3u} uic
+* The step may grow to 100 ns between the comparators' edges: against 10 ns it took a third
+* of the time points and moved the thresholds by 0.003 mV.
+.tran 100n {falling+0.3u} uic
 
 * each threshold is taken halfway between its rising and falling toggles, so that
 * the comparators' delay cancels

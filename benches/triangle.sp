@@ -19,7 +19,7 @@ binp inp_source 0 v = vcm + 0.5*v(input)
 binn inn_source 0 v = vcm - 0.5*v(input)
 
 .save v(inp_source) v(inn_source) v(vcm) v(vdd) v(ota_rst) v(xdut.xfrontend.sump) v(xdut.xfrontend.sumn)
-.tran 5n {start+8*quarter+hold+1u}
+.tran 20n {start+8*quarter+hold+1u}
 
 * summing-node common mode when the reset switches first open
 .control
