@@ -163,6 +163,9 @@ the loop delay over clock phases in benches/loopdelay.py, each a command that si
 own decks. Planted faults are patches in tests/faults/, applied by `signoff run` to a copy. The
 whole-converter decks run the controller RTL in ngspice's d_cosim through Icarus Verilog.
 python/junco_level/record.py compares a converter run with the ideal level-crossing record
-of its input (missed and extra crossings, code error, delta-t error), with its tests in
+of its input (missed and extra crossings, code error, delta-t error).
+python/junco_level/rebuild.py rebuilds the input from a record of (code, dt, up) samples by
+linear interpolation through the crossed levels and prints SNDR and ENOB at a given frequency
+(`python3 -m junco_level.rebuild RECORD --bits 8 --frequency HZ`). Both have their tests in
 python/tests/ and their inputs in tests/cases/. Design notes and the design review are in
 doc/.
