@@ -23,16 +23,23 @@ module controller (
   localparam int StepBlank = 2;
   localparam int ReturnBlank = 4;
   localparam int ClocksPerTick = 8;
-  localparam int KeepAliveClocks = 255 * ClocksPerTick;
-  // refresh is armed after 150 us and forced at 200 us, so that an armed one
-  // normally starts just after a sample, when the next crossing is furthest away
+  // the keep-alive sample comes as soon as its dt rounds to 255
+  localparam int KeepAliveClocks = 255 * ClocksPerTick - ClocksPerTick / 2;
+  // The periodic refresh is due after 150 us and starts three clocks after a sample whose
+  // interval leaves room for it. From 200 us it may also start once the input has slowed.
   localparam int RefreshArm = 1200;
   localparam int RefreshForce = 1600;
+  // A refresh blinds the comparators for 9 clocks from its start. It starts only where the
+  // last interval, which the next crossing is expected to repeat, has 3 clocks to spare.
+  localparam int RefreshClear = 15;
+  localparam int RefreshLength = 10;
   localparam int WalkRun = 16;
-  localparam int WalkGap = 24;
-  localparam int WalkIdle = 16;
-  // dt may differ from the clock count by at most this many clocks
-  localparam int RoundLimit = 5;
+  // With no sample after a walk, its refresh waits until a steady slope of 0.05 LSB/us
+  // or more (in either mode) would have crossed, so that it cannot meet such a crossing.
+  // After power-up with no step it comes 16 clocks after the return.
+  localparam int WalkQuiet8 = 180;
+  localparam int WalkQuiet6 = 720;
+  localparam int PowerUpQuiet = 16;
 
   // synchronisers
   logic up_sync, dn_sync;
@@ -62,12 +69,12 @@ module controller (
   logic        walk_armed;
   logic [4:0]  walk_run;
   logic [11:0] since;
-  logic signed [6:0] carry;
-  logic        start_pending;
-  logic [1:0]  start_delay;
-  logic [4:0]  quiet;
+  logic [11:0] last_interval;
+  logic [11:0] quiet;
+  logic signed [4:0] carry;
 
-  logic mode_change, walk_done, refresh_due, refresh_start;
+  logic mode_change, room, slowed, keep_alive_near, walk_done, periodic, refresh_start;
+  logic [11:0] walk_quiet;
 
   // sample decision
   logic [7:0] top, stepped;
@@ -90,28 +97,38 @@ module controller (
   assign sample    = step_up || step_dn || keep_alive;
   assign stepped   = step_up ? level + (step6 ? 8'd4 : 8'd1) : level - (step6 ? 8'd4 : 8'd1);
 
-  // dt rounding with carried remainder
-  logic signed [13:0] rounded, lowest, highest, ticks, left;
-  logic signed [6:0]  remainder;
+  // dt is the interval and the carried remainder, rounded to ticks. The remainder stays
+  // within -4 to +3 clocks, so the summed dt is never half a tick from the clock count
+  // and each dt lies within 7/8 tick of its own interval.
+  logic signed [13:0] rounded, ticks;
 
   assign rounded = (total + 14'sd4) >>> 3;
-  assign lowest  = ($signed({1'b0, interval}) - 14'(RoundLimit) + 14'sd7) >>> 3;
-  assign highest = ($signed({1'b0, interval}) + 14'(RoundLimit)) >>> 3;
-  assign ticks = keep_alive ? 14'sd255 : clamp(clamp(rounded, lowest, highest), 14'sd0, 14'sd255);
-  assign left = total - (ticks <<< 3);
-  assign remainder = 7'(clamp(left, -14'sd60, 14'sd60));
-
-  function automatic logic signed [13:0] clamp(input logic signed [13:0] value, low, high);
-    return value < low ? low : value > high ? high : value;
-  endfunction
+  assign ticks   = rounded < 0 ? 14'sd0 : rounded > 255 ? 14'sd255 : rounded;
 
   // refresh triggers
-
   assign mode_change = mode_sync[1] != step6;
-  assign walk_done   = walk_armed && quiet >= WalkIdle && !overrange;
-  assign refresh_due = refresh_age >= RefreshForce;
-  assign refresh_start = !refreshing && (mode_change || walk_done || refresh_due
-                         || (start_pending && start_delay == 2'd1));
+  // room: the array settled after a sample and both comparators released, so the loop
+  // is tracking, and the last interval leaves room before the next crossing
+  assign room   = since == 12'(StepBlank) && blank == 0 && !up_sync && !dn_sync
+                  && last_interval >= 12'(RefreshClear);
+  assign slowed = {1'b0, quiet} >= {last_interval, 1'b0} + 13'(RefreshClear);
+  assign keep_alive_near = total >= 14'(KeepAliveClocks - RefreshLength);
+  assign walk_quiet = walk_run == 0 ? 12'(PowerUpQuiet) : step6 ? 12'(WalkQuiet6) : 12'(WalkQuiet8);
+  assign walk_done = walk_armed && !overrange && (room || quiet >= walk_quiet);
+  assign periodic  = refresh_age >= RefreshArm && room
+                     || refresh_age >= RefreshForce && slowed;
+  assign refresh_start = !refreshing && (mode_change || !keep_alive_near && (walk_done || periodic));
+
+  // Every array switch is driven from a flop, loaded with the decode of the code that the
+  // array shows next (mid-scale while parked), so that no decoding glitch reaches the
+  // summing nodes.
+  function automatic logic [14:0] thermometer(input logic [7:0] shown);
+    return 15'((16'h1 << shown[7:4]) - 16'h1);
+  endfunction
+
+  function automatic logic [15:0] one_hot(input logic [7:0] shown);
+    return 16'h1 << shown[3:0];
+  endfunction
 
   // sequencer and counter
   always_ff @(posedge clk or negedge rst_n) begin
@@ -125,14 +142,15 @@ module controller (
       holding_power_up <= 1'b1;
       phase            <= 7'd0;
       park             <= 1'b1;
+      therm            <= thermometer(8'd128);
+      fine             <= one_hot(8'd128);
       refresh_age      <= 11'd0;
       walk_armed       <= 1'b0;
       walk_run         <= 5'd0;
       since            <= 12'd0;
-      carry            <= 7'sd0;
-      start_pending    <= 1'b0;
-      start_delay      <= 2'd0;
-      quiet            <= 5'd0;
+      last_interval    <= 12'd0;
+      quiet            <= 12'd0;
+      carry            <= 5'sd0;
       code             <= 8'd128;
       dt               <= 8'd0;
       valid            <= 1'b0;
@@ -143,7 +161,7 @@ module controller (
       if (blank != 0) blank <= blank - 3'd1;
       if (refresh_age != 11'h7ff) refresh_age <= refresh_age + 11'd1;
       if (since != 12'hfff) since <= since + 12'd1;
-      if (quiet != 5'h1f) quiet <= quiet + 5'd1;
+      if (quiet != 12'hfff) quiet <= quiet + 12'd1;
 
       // over-range, judged only outside blanking
       if (blank == 0 && !refreshing)
@@ -153,33 +171,34 @@ module controller (
       if (sample) begin
         valid <= 1'b1;
         dt    <= ticks[7:0];
-        carry <= remainder;
+        carry <= 5'(total - (ticks <<< 3));
         since <= 12'd0;
-        quiet <= 5'd0;
+        quiet <= 12'd0;
+        last_interval <= interval[12] ? 12'hfff : interval[11:0];
         if (step_up || step_dn) begin
           level <= stepped;
           code  <= stepped;
           dir   <= step_up;
           blank <= 3'(StepBlank);
-          if (walk_run != 0 && step_up == dir && since < WalkGap) begin
+          // A step on the first clock after its blanking means that the comparator stayed
+          // asserted through it: the loop is slewing. A step after the residue came back
+          // inside the window is tracking and ends the run.
+          if (walk_run != 0 && step_up == dir && since == 12'(StepBlank)) begin
             if (walk_run != 5'h1f) walk_run <= walk_run + 5'd1;
             if (walk_run + 5'd1 >= WalkRun) walk_armed <= 1'b1;
           end else begin
             walk_run <= 5'd1;
           end
+          therm <= thermometer(stepped);
+          fine  <= one_hot(stepped);
         end else begin
           code <= level;
         end
-        if (refresh_age >= RefreshArm && !start_pending) begin
-          start_pending <= 1'b1;
-          start_delay   <= 2'd2;
-        end
       end
-      if (start_pending && start_delay != 0) start_delay <= start_delay - 2'd1;
       // a run that ends in over-range is a walk too
       if (overrange) begin
         walk_armed <= 1'b1;
-        quiet      <= 5'd0;
+        quiet      <= 12'd0;
       end
 
       // refresh sequence
@@ -187,8 +206,9 @@ module controller (
         refreshing    <= 1'b1;
         reset_request <= 1'b1;
         park          <= 1'b1;
+        therm         <= thermometer(8'd128);
+        fine          <= one_hot(8'd128);
         phase         <= 7'd0;
-        start_pending <= 1'b0;
         walk_armed    <= 1'b0;
         walk_run      <= 5'd0;
         if (mode_change) begin
@@ -210,10 +230,12 @@ module controller (
         // the array and C_IN return half a clock after the reset switches open
         if (!reset_request && phase == 7'd0) begin
           park             <= 1'b0;
+          therm            <= thermometer(level);
+          fine             <= one_hot(level);
           refreshing       <= 1'b0;
           blank            <= 3'(ReturnBlank);
           refresh_age      <= 11'd0;
-          quiet            <= 5'd0;
+          quiet            <= 12'd0;
           holding_power_up <= 1'b0;
           // the power-up walk starts here
           if (holding_power_up) walk_armed <= 1'b1;
@@ -227,12 +249,5 @@ module controller (
     if (!rst_n) ota_rst <= 1'b1;
     else ota_rst <= reset_request;
   end
-
-  // array decode, parked on mid-scale
-  logic [7:0] shown;
-  assign shown = park ? 8'd128 : level;
-
-  assign therm = 15'((16'h1 << shown[7:4]) - 16'h1);
-  assign fine = 16'h1 << shown[3:0];
 
 endmodule

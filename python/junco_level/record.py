@@ -41,6 +41,7 @@ class Result:
     extra: int = 0
     code_error_lsb: float = 0.0
     dt_error_periods: float = 0.0
+    summed_dt_error_ticks: float = 0.0
     misses: list = dataclasses.field(default_factory=list)
 
 
@@ -214,13 +215,17 @@ def compare(crossings, samples, bits, start_time, end_time, late=2.5e-6):
 
     A sample matches a crossing of the same code and direction that happened at most `late` before it,
     or whose input was already within the threshold tolerance when it came. Samples that repeat the
-    previous code (the keep-alive sample) are no crossings.
+    previous code (the keep-alive sample) are no crossings. The summed dt runs from the first matched
+    sample, keep-alive samples included, and is held against the time elapsed between the samples,
+    which is the converter's time base alone. The spread of the loop delay comes on top of it and is
+    held per sample by the dt error. An extra sample starts the sum again.
     """
     result = Result(crossings=len(crossings))
     kept = [sample for sample in samples if sample.time >= start_time]
     result.samples = len(kept)
     previous_code = next((sample.code for sample in reversed(samples) if sample.time < start_time), None)
     ideal_index, last_match, carried = 0, None, 0
+    first_match, summed = None, 0
     for sample in kept:
         carried += sample.dt
         if sample.code == previous_code:
@@ -238,6 +243,7 @@ def compare(crossings, samples, bits, start_time, end_time, late=2.5e-6):
             result.extra += 1
             result.misses.append(f"extra sample at {sample.time * 1e6:.3f} us, code {sample.code}")
             last_match, carried = None, 0
+            first_match, summed = None, 0
             continue
         for skipped in crossings[ideal_index:found]:
             result.missed += 1
@@ -246,6 +252,12 @@ def compare(crossings, samples, bits, start_time, end_time, late=2.5e-6):
         if last_match is not None:
             ideal_ticks = (crossings[found].time - last_match.time) / TICK
             result.dt_error_periods = max(result.dt_error_periods, abs(carried - ideal_ticks))
+        if first_match is None:
+            first_match, summed = sample, 0
+        else:
+            summed += carried
+            elapsed = (sample.time - first_match.time) / TICK
+            result.summed_dt_error_ticks = max(result.summed_dt_error_ticks, abs(summed - elapsed))
         last_match, carried = crossings[found], 0
     for skipped in crossings[ideal_index:]:
         if skipped.time + late < end_time:
@@ -346,6 +358,7 @@ def main(argv=None):
     print(f"{prefix}extra = {result.extra}")
     print(f"{prefix}code_error_lsb = {result.code_error_lsb:.6g}")
     print(f"{prefix}dt_error_periods = {result.dt_error_periods:.6g}")
+    print(f"{prefix}summed_dt_error_ticks = {result.summed_dt_error_ticks:.6g}")
     return 0
 
 

@@ -60,6 +60,36 @@ def test_dt_twice_too_large():
     assert result.dt_error_periods == pytest.approx(20, abs=0.01)
 
 
+def test_ramp_summed_dt_known_answer():
+    assert run("ramp_8bit.vcd").summed_dt_error_ticks < 0.01
+
+
+def test_summed_dt_twice_too_large():
+    samples = record.read_vcd(CASES / "ramp_8bit.vcd", {})
+    doubled = [dataclasses.replace(sample, dt=2 * sample.dt) for sample in samples]
+    times, values = record.read_wave(WAVE)
+    crossings = record.ideal_record(times, values, 8, 128, 1e-6)
+    result = record.compare(crossings, doubled, 8, 1e-6, times[-1])
+    # doubled, the sum runs ahead by the whole elapsed time from the first sample to the last
+    kept = [sample for sample in samples if sample.time >= 1e-6]
+    elapsed = (kept[-1].time - kept[0].time) / record.TICK
+    assert result.summed_dt_error_ticks == pytest.approx(elapsed, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(3, 9), (9, 3)])
+def test_worst_summed_dt_error_in_either_order(order):
+    """A dt one sample early raised and the next lowered by the same amount, twice, 2 and 5 ticks."""
+    samples = record.read_vcd(CASES / "ramp_8bit.vcd", {})
+    times, values = record.read_wave(WAVE)
+    crossings = record.ideal_record(times, values, 8, 128, 1e-6)
+    changes = {}
+    for index, size in zip(order, (2, 5)):
+        changes[index] = {"dt": samples[index].dt + size}
+        changes[index + 1] = {"dt": samples[index + 1].dt - size}
+    result = record.compare(crossings, shifted(samples, changes), 8, 1e-6, times[-1])
+    assert result.summed_dt_error_ticks == pytest.approx(5, abs=0.01)
+
+
 def shifted(samples, changes):
     return [dataclasses.replace(sample, **changes[index]) if index in changes else sample for index, sample in enumerate(samples)]
 
