@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all netlists layouts rtl setup check test function triangle-phases mismatch30 crossings clean
+.PHONY: all netlists layouts rtl setup check test function triangle-phases mismatch30 crossings flow clean
 all: netlists layouts rtl
 
 netlists: $(CELLS:%=build/%.spice)
@@ -57,13 +57,17 @@ triangle-phases: all
 
 # trim and droop with 30 mismatch samples at the two corners that stress them
 mismatch30: all
-	@echo "trim and droop, 30 samples at fast_hot and slow_cold: about 400 CPU-minutes, an hour on 8 cores"
+	@echo "trim and droop, 30 samples at fast_hot and slow_cold: about 220 CPU-minutes, half an hour on 8 cores"
 	signoff sim signoff/junco.toml trim droop --corner fast_hot,slow_cold --samples 30 -j $(JOBS) --out build/mismatch30
 
 # each block's shortest bench where the specification's ranges cross
 crossings: all
 	@echo "block benches at the range crossings: about 10 CPU-minutes"
 	signoff sim benches/crossings.toml ota_stb comparator cdac reset_leakage power -j $(JOBS) --out build/crossings
+
+# the controller through the stock OpenROAD flow, timed at slow and fast, into build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
