@@ -19,10 +19,40 @@ Delta-t error of nearly one period from truncation
    Counting whole 1 us ticks between samples loses up to a tick at each end, so a delay
    difference of a few tens of nanoseconds between an up and a down threshold already
    gives an error above one period. dt is now the clock count since the previous sample,
-   rounded to ticks with the remainder carried to later samples, and never more than five
-   clocks (5/8 tick) away from the clock count. The remainder is held within 60 clocks, so
-   a strictly periodic input whose intervals never let it repay costs a bounded offset in
-   the summed time rather than a wrap.
+   rounded to ticks with the remainder carried to later samples.
+
+A time base that dropped its remainder
+   The first rounding kept each dt within five clocks of its own clock count and held the
+   carried remainder within 60 clocks. An interval of 10 clocks then always gave dt = 1,
+   the remainder grew by two clocks a sample until it saturated, and the rest was lost, so
+   crossings every 1.25 us lost a quarter tick a sample. dt is now the clock count plus
+   the carried remainder, rounded to the nearest tick, and the new remainder (4 clocks
+   back to 3 ahead) is carried whole. The summed dt since reset then stays within half a
+   tick of the clock count, and between any two samples within 7/8 tick, at the price of
+   up to 7/8 tick on a single dt. The keep-alive sample comes once the count with its
+   remainder rounds to 255 ticks.
+
+A refresh on every sixteenth crossing of a slope
+   The walk rule counted 16 steps one way, each within 24 clocks of the last, so it also
+   fired on any slope faster than 1 LSB per 3 us, and the refresh after it started 16
+   clocks after the last sample, just before the next crossing of such a slope. A step now
+   counts towards a walk only when it comes on the first clock after the blanking of the
+   step before, which means that a comparator stayed asserted and the loop is slewing. A
+   step that comes later is tracking and ends the run. The refresh after a walk, and the
+   periodic one, start three clocks after a sample only where both comparators have
+   released and the last interval is at least 15 clocks, so that the 9 clocks in which the
+   refresh blinds the comparators end before a crossing at the same rate. After a walk
+   with no sample the refresh waits 180 clocks in 8-bit mode and 720 in 6-bit mode, the
+   time a slope of 0.05 LSB/us takes to cross. From 200 us a periodic refresh may also
+   start once the input has been quiet for twice its last interval, and no refresh starts
+   within 10 clocks of a keep-alive sample.
+
+Glitches on the array drive
+   therm and fine were decoded from the level and park registers through gates, so a
+   synthesised netlist could glitch at a thermometer boundary and at park and kick the
+   summing nodes. Every array switch is now driven from its own flop, loaded with the
+   decoded code at a step, with mid-scale at the start of a refresh and with the level at
+   its return.
 
 A refresh that starts on a sample parks an unsettled array
    Started on the edge that registers a sample, a refresh moved the array to mid-scale
@@ -38,8 +68,26 @@ Blanking after a refresh shorter than the recovery
 Reset leakage after a long walk
    During the power-up walk the residue is large, so the open reset devices see large
    drain voltages. The reset switch is a T-switch whose middle node is held at vcm while
-   open, and the controller runs a refresh 16 clocks after any run of 16 or more closely
-   spaced steps in one direction ends, and after over-range.
+   open, and the controller runs a refresh after a walk of 16 or more steps one way and
+   after over-range.
+
+Flow
+----
+
+Routing tracks off the cells' grid
+   The platform's track definition does not fall on the standard cells' grid of 0.48 um
+   across and 0.42 um up. flow/tracks.tcl lays the tracks of Metal1 to Metal5 on that
+   grid.
+
+Decap cells and rule M1.b
+   The platform's decap cells as fill gave M1.b errors in the routed design's DRC. The
+   fill is now sg13g2_fill_1 and sg13g2_fill_2 only.
+
+Clock tree held by the fanout limit
+   The Liberty fanout limit of 8 binds the clock buffers too, so the clock tree is built
+   in clusters of 8. With the registered array drive the controller synthesises to 1104
+   cells with 136 flops, and detailed routing takes 285 s of the flow's 353 s on two
+   cores (``make flow``, 2026-12-23).
 
 Analog blocks
 -------------
@@ -226,6 +274,38 @@ Operating point of the front-end benches
    harness now drives park, ota_rst and the code through 1 kOhm, the output resistance of a
    controller pin, which the ideal sources had left out.
 
+Clock breakpoints that set the simulation time
+   The whole-converter harness made its clock as an analog pulse with 1 ns edges. Each
+   pulse corner is a breakpoint after which ngspice restarts with a tenth of its last step,
+   and inside an edge that step is already below 0.1 ns, so every period of 125 ns cost
+   about 50 time points even at an idle input. The clock is now a digital oscillator
+   (d_osc) with its rising edges where the analog clock crossed vdd/2, and a 40 us piece
+   of the 8-bit loopdelay deck at typ took 6184 time points and 75 s against 21763 and
+   211 s, with the same loop delays to 0.4 ns.
+
+Time reversal in the Icarus bridge
+   With the digital clock alone, ngspice processed a clock edge inside a trial step,
+   Icarus moved past it, and the step was then rejected. The retry asked Icarus for an
+   earlier time and the bridge printed "time reversal" errors (29 in the 40 us piece),
+   which void a run. A delay on the bridge (irreversible=1, or an output delay of 0.1 to
+   1 ns) changed nothing. A breakpoint 1 ns before every clock edge, from a repeating PWL
+   source with one corner each half period, keeps the step across each edge near 2 ns,
+   and the same piece then ran with no error in 84 s. The 8-bit loopdelay deck at typ now
+   takes 214 s against 1317 s, with loop delays within 0.6 ns of the CI run.
+
+Time step of the threshold and whole-converter decks
+   The threshold decks ran with a 10 ns step limit and the function, triangle and end
+   decks with 5 ns. With the digital clock the whole-converter decks take 20 ns, as the
+   loopdelay decks did, and the threshold decks 100 ns. At typ the function and triangle
+   records and the trim figures of the 8 CI samples came out as in the CI run of
+   2026-12-23 to 0.005 mV, and the summing-node common mode at the opening of the reset
+   switches moved from 1.39 to 1.95 mV. With the 5 ns limit and the analog clock, a 20 ns
+   limit in the function deck gave time reversal errors too. The comparator bench, which
+   the trim bench also runs, finds each of its 32 thresholds with three DC sweeps of
+   0.5 mV, 20 uV and 1 uV instead of two of 0.1 mV and 1 uV. That halved its time (28 s
+   against 53 s, fast_hot sample 1 with the cell extracted), and no threshold moved by
+   more than 0.00001 mV.
+
 Bench file that shadowed a cell file
    ngspice looks an included name up along its source path first, so ``.include cdac.sp``
    in the top level found the passive DAC bench of the same name. The trim command reads
@@ -321,13 +401,36 @@ samples met the row. The worst was 0.112 LSB at fast_hot (sample 10) and 0.014 L
 slow_cold (sample 8), against 0.017 to 0.75 LSB at fast_hot for the circuit before the
 reset switch change.
 
-Its trim half has not been run to the end. The runs that finished are these. While the
-comparator was drawn, ``signoff sim signoff/junco.toml trim --corner fast_hot --samples
-30`` finished 14 samples before it was stopped, with the comparator schematic and a 5 LSB
-ramp in every threshold deck. None was above 2.3 mV, the worst error was 1.72 mV (sample
-13, code 252), the largest step 0.64 mV and the least range margin 3.75 mV (sample 10).
-The same command at slow_cold finished 4 samples, worst error 0.94 mV. With the three cells
-extracted, a later run finished 4 samples at fast_hot, worst error 0.95 mV. Samples 1 to 8
+Its trim half was run on 2026-12-23 as ``signoff sim signoff/junco.toml trim --corner
+fast_hot,slow_cold --samples 30 -j 6 --out build/mismatch30`` with the three cells
+extracted, in 22 minutes. Every one of the 60 runs met the three trim rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - fast_hot, worst of 30
+     - slow_cold, worst of 30
+   * - threshold error after trim (mV)
+     - 2.3 or less
+     - 2.09 (sample 26)
+     - 1.50 (sample 17)
+   * - trim step, input-referred (mV)
+     - 1.5 or less
+     - 0.643 (sample 29)
+     - 0.782 (sample 29)
+   * - trim range less untrimmed offset (mV)
+     - 0 or more
+     - 2.74 (sample 26)
+     - 5.93 (sample 26)
+
+At fast_hot the first converter gave 3 samples above 2.3 mV and steps of 0.83 to
+0.89 mV. With the trim unit current now following the pair's gm the fast_hot step is
+below the slow_cold one. The worst sample, fast_hot 26, has an untrimmed offset of
+5.4 mV on the down threshold and trim codes of -9 and +10. With the codes set at 27 C
+its thresholds are 1.45 to 1.48 mV off at code 128 at fast_hot, and 2.06 to 2.09 mV at
+code 4, where the code dependence listed as open in signoff/pending adds 0.6 mV. Samples 1 to 8
 of these seeds are the CI samples.
 
 Simulation time
