@@ -56,16 +56,17 @@ First review
      - blocks model_sndr
      - dt counted in clocks from the previous sample, rounded to ticks, with the
        remainder carried to later samples.
-     - Not yet covered. The controller's self-checking bench (summed dt against elapsed
-       time over ten sine periods) and the rebuild tool's cases will cover it.
+     - Row controller_bench (logic bench, case R4_sine: summed dt against elapsed time
+       over ten sine periods, worst 0.875 tick). The rebuild tool's cases catch a factor
+       of 2 in time.
    * - R5
      - At full scale the saturated counter registered samples every few clocks with
        dt = 0, and the next crossing carried a wrong dt.
      - degrades the output
      - No sample while the counter sits at an end with the same comparator asserted,
        overrange flag, dt from 0 to 255.
-     - Not yet covered. The controller's self-checking bench (ramp to 1.05 of full scale
-       both ways, held 300 us) will cover it.
+     - Row controller_bench (logic bench, case R5_overrange: ramps to 1.05 of full scale
+       both ways, held 300 us, no sample at an end and overrange set).
    * - R6
      - The threshold budget left out array INL, invisible at code 128 where the array
        sits in its park state.
@@ -85,7 +86,8 @@ First review
        44.2 dB.
      - blocks model_sndr
      - Linear rebuild through the crossed levels with a frequency fit.
-     - Not yet covered. The model and the rebuild tool will cover it.
+     - Row model_sndr (model bench, -1 dBFS 100 Hz sine in 8-bit mode rebuilt by the
+       rebuild tool, at every corner), and the rebuild tool's cases.
    * - R9
      - The loop-delay budget left out the residue's own rise after the step.
      - degrades margin
@@ -97,9 +99,9 @@ First review
      - blocks triangle_dt_error in long runs
      - The periodic refresh starts two clocks after a sample, or when 200 us have passed
        since the last one.
-     - Partly covered. The loopdelay bench triggers the periodic refresh with a sample
-       at every corner. The collision sweep at the real 200 us interval waits for the
-       controller's self-checking bench.
+     - The loopdelay bench triggers the periodic refresh with a sample at every corner.
+       Row controller_bench (logic bench, case R10_collisions: a crossing at each clock
+       from 2 before to 14 after the start of a periodic refresh at the real interval).
    * - R11
      - With a short power-up refresh the switches opened while the output common mode
        was still low, and the input pair's tail collapsed at slow_cold.
@@ -113,9 +115,9 @@ First review
        spurious step and a reversal.
      - degrades mode changes
      - mode_sel driven on the edge that starts the refresh, the step changed with it.
-     - Partly covered. The loopdelay bench changes from 6-bit to 8-bit mode through a
-       refresh at every corner. The other direction at half a 6-bit LSB of residue waits
-       for the controller's self-checking bench.
+     - The loopdelay bench changes from 6-bit to 8-bit mode through a refresh at every
+       corner. Row controller_bench (logic bench, case R12_modes: mode changes both ways
+       at half a 6-bit LSB of residue).
 
 Second review
 -------------
@@ -160,7 +162,8 @@ Second review
      - dt from two truncated tick counts can be off by more than a period, and the
        triangle bench met the timer at one phase only.
      - blocks triangle_dt_error
-     - dt from the clock count, rounded to ticks within 5/8 tick, remainder carried.
+     - dt from the clock count, rounded to ticks, remainder carried (rounding changed
+       with D2).
      - triangle bench at every corner, with the second period shifted by 3/8 tick.
        ``make triangle-phases`` sweeps the start across one tick in eighths at typical
        outside CI. Its run on 2026-12-22 (schematic) gave no missed or extra crossing at
@@ -198,9 +201,12 @@ phases than the benches themselves take.
      - dt is held within 5/8 tick of the clock count, so the carried remainder is never
        repaid on some interval sequences and the summed dt drifts.
      - blocks model_sndr
-     - Not fixed yet.
-     - Not yet covered. The controller's self-checking bench and a triangle row on the
-       summed dt will cover it.
+     - dt is the clock count with the carried remainder rounded to the nearest tick, and
+       the whole remainder, 4 clocks back to 3 ahead, is carried. The summed dt stays
+       within 7/8 tick of the time between any two samples.
+     - Row controller_bench (logic bench, cases D2_fraction0 to D2_fraction7 and
+       D2_random, 10,000 samples each, worst summed error 0.625 tick). Own row
+       triangle_summed_dt on the triangle deck at every corner.
    * - D3
      - Every loop-delay step arrived 0.6 of a clock after an edge, so the race between the
        comparator and the sampling edge was seen at one phase.
@@ -242,5 +248,10 @@ phases than the benches themselves take.
      - The walk rule also fires on a steady slope, so a ramp refreshes every 16 crossings
        and the sample after each refresh comes late.
      - blocks loop_delay_8b on a moving input
-     - Not fixed yet.
-     - Not yet covered. The controller's bench with steady slopes will cover it.
+     - A step counts towards a walk only on the first clock after the blanking of the
+       step before, when a comparator stayed asserted. Each refresh starts three clocks
+       after a sample only where both comparators have released and the last interval
+       leaves room for its 9 clocks of blanking.
+     - Row controller_bench (logic bench, cases D7 at 0.05 to 1 LSB/us in both modes,
+       refreshes counted, every sample within 1 us of its crossing, worst 0.81 us, and
+       walk8, walk6, idle for the refresh after a walk and the keep-alive sample).

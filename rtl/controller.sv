@@ -173,9 +173,12 @@ module controller (
         dt    <= ticks[7:0];
         carry <= 5'(total - (ticks <<< 3));
         since <= 12'd0;
-        quiet <= 12'd0;
-        last_interval <= interval[12] ? 12'hfff : interval[11:0];
+        // A keep-alive sample is no crossing, so it leaves the quiet time and the last
+        // interval alone. Otherwise an idle input never counts as slowed, and its refresh
+        // waits for the keep-alive, 255 us apart.
         if (step_up || step_dn) begin
+          quiet <= 12'd0;
+          last_interval <= interval[12] ? 12'hfff : interval[11:0];
           level <= stepped;
           code  <= stepped;
           dir   <= step_up;
