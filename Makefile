@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all netlists layouts rtl setup check test function triangle-phases mismatch30 crossings flow clean
+.PHONY: all netlists layouts rtl setup check test function triangle-phases mismatch30 crossings figures flow clean
 all: netlists layouts rtl
 
 netlists: $(CELLS:%=build/%.spice)
@@ -64,6 +64,18 @@ mismatch30: all
 crossings: all
 	@echo "block benches at the range crossings: about 10 CPU-minutes"
 	signoff sim benches/crossings.toml ota_stb comparator cdac reset_leakage power -j $(JOBS) --out build/crossings
+
+# The datasheet's curves in doc/figures, all at typ: loop delay over the clock phase, trim
+# and droop with 8 mismatch samples, the model's spectrum, energy per sample and noise.
+figures: all
+	@echo "figures: loopdelay, trim and droop with 8 samples, model, activity and noise at typ,"
+	@echo "then doc/figures/curves.py: about 90 CPU-minutes, 20 minutes on 8 cores"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim signoff/junco.toml loopdelay model --corner typ -j $(JOBS) --out build/figures/loopdelay
+	signoff sim signoff/junco.toml trim droop --corner typ --samples 8 -j $(JOBS) --out build/figures/mismatch
+	signoff sim benches/figures.toml activity noise --corner typ -j $(JOBS) --out build/figures/side
+	PYTHONPATH=python $(PYTHON) doc/figures/curves.py build/figures/loopdelay build/figures/mismatch build/figures/side \
+	  --model-frequency 100
 
 # the controller through the stock OpenROAD flow, timed at slow and fast, into build/flow
 flow:

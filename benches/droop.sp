@@ -48,6 +48,9 @@ foreach level 128 8 248
   meas tran outn_start find v(xdut.xfrontend.outn) at=$&start
   meas tran outn_end find v(xdut.xfrontend.outn) at=$&end
   let droop = abs(residue_end - residue_start)/lsb
+  * residue in LSB from its value at the start of the hold, for the datasheet's curve
+  let droop_wave = (residue - residue_start)/lsb
+  wrdata droop_code{$level}.txt droop_wave
   let residue_lsb = residue_start/lsb
   let leak_p = 1e12*(node*(sump_end - sump_start) - feedback*(outp_end - outp_start))/hold
   let leak_n = 1e12*(node*(sumn_end - sumn_start) - feedback*(outn_end - outn_start))/hold

@@ -184,6 +184,9 @@ def main():
     for bits in (6, 8):
         for direction in ("up", "down"):
             delay = {phase: found[bits][(direction, phase)] for phase in range(PHASES)}
+            # every phase for the datasheet's curve, as notes and not figures
+            for phase in range(PHASES):
+                print(f"note: {bits}-bit {direction} step at phase {phase} settles {delay[phase]:.4f} us after its crossing")
             worst = max(delay, key=delay.get)
             short = "up" if direction == "up" else "dn"
             print(f"delay_{bits}{short}_us = {delay[worst]:.4f}")

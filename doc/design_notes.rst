@@ -47,6 +47,21 @@ A refresh on every sixteenth crossing of a slope
    start once the input has been quiet for twice its last interval, and no refresh starts
    within 10 clocks of a keep-alive sample.
 
+An idle input refreshed every 255 us
+   The controller's bench held the input still after the power-up walk and found
+   refreshes 286 and 255 us apart. The keep-alive sample set the last interval to 2036
+   clocks and cleared the quiet time, so the input never counted as slowed and each
+   refresh waited for the next keep-alive. A keep-alive sample now leaves both alone, and
+   at an idle input the refresh comes every 200.6 us.
+
+Refresh gaps on a moving input
+   A refresh waits for a gap in the crossings, so on an input that keeps moving fast it
+   comes later than 200 us. The controller's bench saw gaps of 250 us on its ten sine
+   periods, 314 us on an 8-bit ramp of 1 LSB/us, 237 us on a 6-bit ramp of 0.7 LSB/us and
+   442 us while a ramp was held beyond full scale. The droop row holds 200 us. Scaled
+   linearly from the worst droop of the 30-sample run (0.112 LSB in 200 us at fast_hot),
+   314 us gives about 0.18 LSB. That is an estimate, and no deck runs droop over 314 us.
+
 Glitches on the array drive
    therm and fine were decoded from the level and park registers through gates, so a
    synthesised netlist could glitch at a thermometer boundary and at park and kick the
@@ -70,6 +85,22 @@ Reset leakage after a long walk
    drain voltages. The reset switch is a T-switch whose middle node is held at vcm while
    open, and the controller runs a refresh after a walk of 16 or more steps one way and
    after over-range.
+
+Model
+-----
+
+A refresh among the loop-delay steps
+   The model bench's first transistor deck stepped the input right after power-up. The
+   first sample after power-up ends the walk and starts its refresh, which fell among the
+   timed steps. The deck now moves the input by 2 LSB first, taken as two samples, and then
+   times four steps at four quarter-clock phases 7 to 9 clocks apart, so that no refresh
+   starts before it ends. The bench fails if one does.
+
+Array deck too short at slow_cold
+   With 30 ns slots the input step of the array deck had not settled at slow_cold, and a
+   thermometer unit read 16.28 LSB there against 15.99 at typ. The deck now moves one unit
+   or tap at a time and gives the input step a longer slot, and every unit reads 15.99 LSB
+   at every corner.
 
 Flow
 ----

@@ -131,7 +131,10 @@ and prints the open items:
 Longer runs are make targets outside CI, whose results are recorded in
 doc/design_notes.rst. `make mismatch30` runs trim and droop with 30 mismatch samples at
 fast_hot and slow_cold, and `make crossings` runs each block's shortest bench at the corners
-where the specification's ranges cross (benches/crossings.toml).
+where the specification's ranges cross (benches/crossings.toml). `make figures` runs the
+benches of the datasheet's curves into build/figures, the energy and noise decks from
+benches/figures.toml among them, and draws the curves into doc/figures with
+doc/figures/curves.py, after installing matplotlib.
 
 `signoff` is a tool this project needs: the project's sign-off command, installed on the
 machine and never edited here. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
