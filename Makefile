@@ -34,7 +34,7 @@ build/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv
 
 setup:
 	@mkdir -p $(HOME)/.xschem
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
 # the test command: every configuration signed off, the measurement's own tests, the open items
 check: setup all
