@@ -467,11 +467,49 @@ of these seeds are the CI samples.
 Simulation time
 ---------------
 
-ngspice prints the analysis time of each deck on one thread. In the CI run of 2026-12-23,
-with the three cells extracted, each 8-bit loopdelay deck (174 us) took about 680 s, each
-threshold deck of the trim bench 40 to 60 s with seven of them in a trim run, and a
-threshold deck whose operating point fell back to a transient up to 487 s or more. The
-extracted comparator has 165 devices against 73 in its sheet, since the extraction keeps
-every finger apart, so each front-end deck runs about twice as long as on the schematic.
-The spec check of the converter's configuration took 4166 s, with other runs sharing the
-cores for its last 45 minutes.
+The CI run of 2026-12-23 on a clean clone (commit 3cc71a9) took 4403 s of wall time and
+481 CPU-minutes on 8 cores, against the 30 minutes that CI aims at. The spec check of the
+converter's configuration took 3676 s, its planted faults 420 s and the comparator's
+configuration 264 s, one configuration after another. The wall time of each run, summed
+over the runs of a bench, was as follows. With every core busy each run took 1.5 to 2 times
+as long as alone (a trim run 5 to 8 minutes against 3 at typ).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - run-minutes
+   * - trim (seven decks a run)
+     - 32
+     - 186
+   * - droop
+     - 32
+     - 83
+   * - loopdelay (two decks side by side)
+     - 4
+     - 57
+   * - triangle
+     - 4
+     - 34
+   * - end_high and end_low
+     - 3
+     - 31
+   * - model
+     - 4
+     - 16
+   * - function
+     - 1
+     - 9
+   * - flow (two cores)
+     - 1
+     - 8.5
+   * - logic
+     - 1
+     - 2.6
+
+Trim and droop with 8 samples at four corners take more than half the CPU time. Getting
+CI under 30 minutes needs about half of the CPU time cut. Not tried yet: one threshold deck
+taking the three codes of a sample in turn with a refresh between them instead of three
+decks, the comparator sweep at the corner alone instead of inside every trim run, and
+running the drawn cells' configurations beside the converter's instead of after it.

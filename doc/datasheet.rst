@@ -1,0 +1,362 @@
+junco-level datasheet
+=====================
+
+junco-level is a level-crossing analog-to-digital converter IP for IHP SG13G2. It takes a
+differential input of 1.2 V peak-to-peak full scale around 0.7 V and registers a sample
+only when the input has moved by one LSB since the last one, 4.6875 mV in 8-bit mode or
+18.75 mV in 6-bit mode. Each sample gives the code of the level crossed, its direction and
+the time since the previous sample in 1 us ticks. The loop delay from a crossing to the
+settled DAC is 1 us or less.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vinp, vinn
+     - analog in
+     - differential input, common mode 0.7 V, 1.2 V peak-to-peak full scale
+   * - vrefp, vrefn, vcm
+     - analog in
+     - references of 1.0 V, 0.4 V and 0.7 V
+   * - iref
+     - analog in
+     - 2 uA bias current, sunk by the IP
+   * - clk
+     - in
+     - 8 MHz clock
+   * - rst_n
+     - in
+     - reset, active low
+   * - mode6
+     - in
+     - 6-bit mode when high
+   * - trim_up[4:0], trim_dn[4:0]
+     - in
+     - comparator trim, bit 4 the sign, set by the host
+   * - code[7:0]
+     - out
+     - level crossed, 128 at mid-scale; in 6-bit mode a multiple of 4
+   * - dt[7:0]
+     - out
+     - time since the previous sample in 1 us ticks, 0 to 255
+   * - valid
+     - out
+     - one clock high with each sample
+   * - dir
+     - out
+     - high for an upward crossing
+   * - overrange
+     - out
+     - input beyond the range while the counter sits at an end
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typical
+     - max
+   * - vdd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - clock
+     -
+     - 8 MHz
+     -
+   * - vrefp, vrefn, vcm
+     -
+     - 1.0 V, 0.4 V, 0.7 V
+     -
+   * - iref
+     -
+     - 2 uA
+     -
+   * - input, differential
+     - -0.6 V
+     -
+     - +0.6 V
+
+The corners simulated are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot
+(ss, 1.08 V, 105 C) and fast_hot (ff, 1.32 V, 105 C), with the resistor and capacitor
+corners that go with each process corner.
+
+Operation
+---------
+
+A sample is registered on the second clock edge after a comparator fires: one edge for
+the synchroniser, one for the counter, which moves the DAC on the same edge. valid is high
+for that clock, code holds the new level, dir its direction and dt the time since the
+previous sample. dt is the clock count since the previous sample with the remainder of
+earlier samples, rounded to ticks of 8 clocks. The summed dt therefore stays within half a
+tick of the time since reset, and each dt within 7/8 tick of its own interval. With no
+crossing for 255 ticks the converter registers a keep-alive sample with the same code and
+dt = 255.
+
+In 8-bit mode the code moves by 1, in 6-bit mode by 4 with code[1:0] zero. A change of
+mode6 takes effect through a refresh.
+
+Refresh
+-------
+
+The summing nodes float while the converter tracks, so leakage slowly moves the residue.
+A refresh parks C_IN on vcm and the array at mid-scale while the reset switches close for
+three clocks, then returns both on one edge. The comparators are ignored from the start of
+the refresh to four clocks after the return, 9 clocks in all. A refresh runs after
+power-up, after a mode change, after a walk of 16 or more steps one way or over-range, and
+periodically. The periodic refresh is due 150 us after the last one and starts three
+clocks after a sample, once both comparators have released and the last interval was 15
+clocks or more, so that it ends before a crossing at the same rate. From 200 us it may
+also start once the input has been quiet for twice its last interval. At an idle input it
+therefore comes every 200 us. On a steadily moving input it waits for such a gap: the
+controller's bench saw gaps of up to 314 us on an 8-bit ramp of 1 LSB/us.
+
+Power-up
+--------
+
+After rst_n rises, ota_rst and park stay asserted for 64 clocks while the OTA and its
+common-mode loop settle. The code then starts at 128 and walks to the input one step per
+loop delay, about 64 us to full scale in 8-bit mode, with ordinary samples of true dt. A
+refresh follows the walk.
+
+Trim
+----
+
+Each threshold has a signed 5-bit trim, chosen at 27 C and 1.2 V in production and held by
+the host. The Trim procedure document gives the steps and the offsets before and after
+trim.
+
+Characteristics
+---------------
+
+Each row is the specification's limit and the worst value over the corners typ, slow_cold,
+slow_hot and fast_hot, and over 8 mismatch samples where the row has them, from the run of
+``bash .ci/run`` on a clean clone on 2026-12-23 (commit 3cc71a9). Extracted core means the
+OTA, the reset switch and the comparators extracted from their layouts and the bias block,
+array and ladder schematic. Model means the real-number model with its parameters from
+block decks of the extracted core at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - corner or sample
+     - view
+   * - loop delay, 8-bit mode, eight clock phases
+     - 1 us or less
+     - 0.651 us
+     - slow_hot
+     - extracted core
+   * - loop delay, 6-bit mode (stretch, missed)
+     - 0.5 us or less
+     - 0.566 us
+     - slow_hot
+     - extracted core
+   * - window threshold error after trim, 8-bit mode
+     - 2.3 mV or less
+     - 1.92 mV
+     - fast_hot, sample 6
+     - extracted core
+   * - trim step, input-referred
+     - 1.5 mV or less
+     - 0.773 mV
+     - slow_cold, sample 4
+     - extracted core
+   * - trim range less untrimmed offset
+     - 0 mV or more
+     - 5.71 mV
+     - fast_hot, sample 7
+     - extracted core
+   * - triangle at 15 mV/us, 6-bit mode, missed and extra crossings
+     - 0
+     - 0
+     - every corner
+     - extracted core
+   * - triangle, delta-t error
+     - 1 period or less
+     - 0.75 period
+     - every corner
+     - extracted core
+   * - droop over 200 us of idle input
+     - 0.25 LSB or less
+     - 0.0556 LSB
+     - fast_hot, sample 2
+     - extracted core
+   * - static power, idle input
+     - 160 uW or less
+     - 121.8 uW
+     - typ
+     - extracted core
+   * - SNDR, -1 dBFS 100 Hz sine, 8-bit mode
+     - 44 dB or more
+     - 61.9 dB
+     - slow_hot
+     - model
+   * - ENOB, same sine (stretch)
+     - 8 bits or more
+     - 10.0 bits
+     - slow_hot
+     - model
+   * - model loop delay against the transistors'
+     - 15 % or less
+     - 1.04 %
+     - fast_hot
+     - model and extracted core
+   * - function from power-up, code error
+     - 1 LSB or less
+     - 0
+     - typ
+     - extracted core
+   * - OTA phase margin, reset and tracking
+     - 60 deg or more
+     - 71.4 deg
+     - fast_hot
+     - extracted core
+   * - CMFB phase margin
+     - 45 deg or more
+     - 66.9 deg
+     - fast_hot
+     - extracted core
+   * - controller bench failures, reset unknown outputs
+     - 0
+     - 0 and 0
+     - 29 cases
+     - logic, Icarus
+   * - controller setup slack at 8 MHz, 5% derate
+     - 0 ns or more
+     - 9.70 ns
+     - slow, 1.08 V, 125 C
+     - routed netlist
+   * - controller hold slack, 5% derate
+     - 0 ns or more
+     - 0.129 ns
+     - fast, 1.32 V, -40 C
+     - routed netlist
+   * - controller route violations
+     - 0
+     - 0
+     - 
+     - routed netlist
+
+Thirty mismatch samples at fast_hot and slow_cold, outside CI, gave a worst threshold
+error after trim of 2.09 mV and a worst droop of 0.112 LSB, both at fast_hot. The design
+notes record those runs.
+
+Noise
+-----
+
+The input-referred noise below is an estimate from ngspice .noise at typ, run with
+``signoff sim benches/figures.toml noise --corner typ`` on 2026-12-23, integrated from
+1 kHz to 10 MHz. The refresh resets the front end about every 200 us, and the
+comparators and the 8 MHz sampling pass little above 10 MHz. It is not a transient noise
+simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - referred to the converter input
+   * - OTA in its tracking feedback
+     - 193 uV rms (673 nV/rtHz at 1 kHz, 84 nV/rtHz at 100 kHz)
+   * - one comparator
+     - 86 uV rms (172 uV at its own input)
+   * - both
+     - 211 uV rms, 0.045 LSB
+   * - through the OTA and the comparator's 1.32 MHz bandwidth
+     - 102 uV rms, 0.022 LSB
+
+The OTA deck takes the ideal capacitors of the stability bench, so the noise of the
+switches and the ladder is left out.
+
+Curves
+------
+
+Loop delay over the clock phase at typ, from ``signoff sim signoff/junco.toml loopdelay
+--corner typ`` on 2026-12-23, with the ota, reset switch and comparators extracted. Each
+step is timed from the instant the input crosses the threshold to the DAC settled within
+0.25 LSB.
+
+.. image:: figures/loopdelay.png
+
+Threshold error before and after trim over the 8 mismatch samples at typ, from
+``signoff sim signoff/junco.toml trim --corner typ --samples 8`` on 2026-12-23.
+
+.. image:: figures/trim.png
+
+Droop over 200 us of idle input after a refresh, at codes 8, 128 and 248, 8 mismatch
+samples at typ, from ``signoff sim signoff/junco.toml droop --corner typ`` on 2026-12-23.
+
+.. image:: figures/droop.png
+
+Output spectrum of the real-number model for a -1 dBFS 100 Hz sine in 8-bit mode, rebuilt
+by linear interpolation through the crossed levels, from ``signoff sim signoff/junco.toml
+model --corner typ`` on 2026-12-23 (model, with its parameters from block decks of the
+extracted cells at typ). SNDR is 62.2 dB and ENOB 10.0, above the 8-bit quantisation
+because the rebuild interpolates between crossings.
+
+.. image:: figures/model_spectrum.png
+
+Energy per sample against input activity at typ in 8-bit mode, supply and references, the
+controller left out, from ``signoff sim benches/figures.toml activity --corner typ`` on
+2026-12-23 (transistors, with the ota, reset switch and comparators extracted). The idle
+power is 122.4 uW, and a sample adds a few pJ, within the wander of the idle power in that
+run, so the energy per sample is the static power over the rate of samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - samples a us
+     - energy per sample
+   * - idle
+     - 0
+     - static 122.4 uW
+   * - 0.1 LSB/us
+     - 0.093
+     - 1330 pJ
+   * - 0.3 LSB/us
+     - 0.27
+     - 461 pJ
+   * - 1 LSB/us
+     - 0.84
+     - 149 pJ
+
+.. image:: figures/activity.png
+
+Input-referred noise density of the OTA and a comparator, from the noise run above.
+
+.. image:: figures/noise.png
+
+Layout
+------
+
+The OTA with its common-mode feedback, the reset switch and the comparator are drawn, each
+from one Magic script, with common-centroid input pairs, dummies, guard rings and the two
+sides mirrored about the centre. The array, ladder and bias block are schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ota
+     - reset_switch
+     - comparator
+   * - .. image:: figures/ota_layout.png
+     - .. image:: figures/reset_switch_layout.png
+     - .. image:: figures/comparator_layout.png

@@ -50,74 +50,76 @@ The pictures are written by doc/figures/layout_png.py from the built layouts.
 
 ## Results
 
-Figures come from the run of `bash .ci/run` on a clean clone on 2026-12-23
-(`signoff run` on the four configurations), unless a row names another run. In every
+Figures come from the run of `bash .ci/run` on a clean clone on 2026-12-23 (`signoff run`
+on the four configurations at commit 3cc71a9), unless a row names another run. In every
 converter run the OTA, the reset switch and the comparators are their extracted layouts,
 and the bias block, the array and the ladder are schematic with estimated wire loads
 (signoff calls such a run schematic). The worst value is over the corners typ, slow_cold,
 slow_hot and fast_hot, and over 8 mismatch samples where the row has them. In the view
-column, extracted core means those three cells extracted and the rest schematic.
+column, extracted core means those three cells extracted and the rest schematic, and model
+means the real-number model with its parameters from block decks of the extracted core at
+the same corner.
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
 | loop delay, 8-bit mode, eight clock phases | 1 us or less | 0.651 us | slow_hot | extracted core | met |
-| window threshold error after trim, 8-bit mode | 2.3 mV or less | 1.92 mV | fast_hot, sample 6 | extracted core | met, see below |
+| window threshold error after trim, 8-bit mode | 2.3 mV or less | 1.92 mV | fast_hot, sample 6 | extracted core | met |
 | trim step, input-referred | 1.5 mV or less | 0.773 mV | slow_cold, sample 4 | extracted core | met |
-| trim range less untrimmed offset | 0 mV or more | 5.72 mV | fast_hot, sample 7 | extracted core | met |
-| triangle, missed crossings | 0 | 0 | every corner | extracted core | met |
-| triangle, extra crossings | 0 | 0 | every corner | extracted core | met |
-| triangle, delta-t error | 1 period or less | 0.375 | every corner | extracted core | met |
+| trim range less untrimmed offset | 0 mV or more | 5.71 mV | fast_hot, sample 7 | extracted core | met |
+| triangle, missed and extra crossings | 0 | 0 | every corner | extracted core | met |
+| triangle, delta-t error | 1 period or less | 0.75 | every corner | extracted core | met |
 | droop over 200 us, 8 samples at typ | 0.25 LSB or less | 0.0122 LSB | typ, sample 6 | extracted core | met |
+| droop over 200 us, 8 samples at the other corners | 0.25 LSB or less | 0.0556 LSB | fast_hot, sample 2 | extracted core | met |
 | droop over 200 us, 30 samples | 0.25 LSB or less | 0.112 LSB | fast_hot, sample 10 | extracted core | met, 30-sample run |
 | static power | 160 uW or less | 121.8 uW | typ | extracted core | met |
+| model SNDR, -1 dBFS 100 Hz, 8-bit mode | 44 dB or more | 61.9 dB | slow_hot | model | met |
+| model loop delay against the transistors' | 15 % or less | 1.04 % | fast_hot | model and extracted core | met |
 | function from power-up, code error | 1 LSB or less | 0 | typ | extracted core | met |
 | function, missed and extra crossings | 0 | 0 | typ | extracted core | met |
 | OTA phase margin, reset and tracking | 60 deg or more | 71.4 deg | fast_hot | extracted OTA and switch | met |
 | CMFB phase margin | 45 deg or more | 66.9 deg | fast_hot | extracted OTA and switch | met |
-| OTA alone, tracking phase margin | 60 deg or more | 86.8 deg | fast_hot | extracted | met |
-| reset switch alone, droop | 0.25 LSB or less | 0.127 LSB | fast_hot | extracted | met, run after CI |
+| controller bench, failures | 0 | 0 | 29 cases | logic, Icarus | met |
+| controller reset, unknown outputs | 0 | 0 | | logic, Icarus | met |
+| flow setup and hold slack, slow corner | 0 ns or more | 9.70 and 0.373 ns | 1.08 V, 125 C | routed netlist | met |
+| flow setup and hold slack, fast corner | 0 ns or more | 9.88 and 0.129 ns | 1.32 V, -40 C | routed netlist | met |
+| flow route violations | 0 | 0 | | routed netlist | met |
+| OTA alone, tracking phase margin | 60 deg or more | 86.7 deg | fast_hot | extracted | met |
+| reset switch alone, droop | 0.25 LSB or less | 0.127 LSB | fast_hot, sample 7 | extracted | met |
 | comparator alone, trim step | 1.5 mV or less | 0.773 mV | slow_cold, sample 4 | extracted | met |
-| loop delay, 6-bit mode (stretch) | 0.5 us or less | 0.567 us | slow_hot | extracted core | missed |
-| model SNDR, model loop delay, model ENOB | | | | | not built yet |
-| controller bench, reset test, flow slack and routing | | | | | not built yet |
+| loop delay, 6-bit mode (stretch) | 0.5 us or less | 0.566 us | slow_hot | extracted core | missed |
+| model ENOB (stretch) | 8 bits or more | 10.0 bits | slow_hot | model | met |
 
-The trim rows have no figure in that run. At slow_cold, sample 1 of the trim bench ran into
-ngspice's transient fallback for the operating point of one threshold deck and passed the
-30-minute limit of the command. The threshold decks now start from zero charge with the
-supply ramp, as the droop deck does, which gave the same figures to 0.0002 mV in a rerun
-of samples 1 and 2 at typ, slow_hot and fast_hot. The worst values above are over the 31
-runs that finished in CI and that rerun at slow_cold (`signoff sim signoff/junco.toml trim
---corner slow_cold --samples 2`), where sample 1 gave 0.680 mV of threshold error, a step
-of 0.763 mV and at least 8.76 mV of range margin. The droop row's samples run at typ only, so an own row (droop_every_corner) holds the
-8 samples at the other three corners. The rows of the OTA, reset switch and comparator
-alone come from their own configurations in the same run, where their samples run at typ.
-The reset switch's figure at the other corners comes from `signoff run
-signoff/reset_switch.toml` with its own every-corner row after that run, and the
-comparator's from `signoff sim signoff/comparator.toml comparator --corner
-typ,slow_cold,slow_hot,fast_hot --samples 8` while the cell was drawn.
-The 30-sample droop row comes from `signoff sim signoff/junco.toml droop --corner
-fast_hot,slow_cold --samples 30` on the same day, the trim half of `make mismatch30` from
-the runs listed in doc/design_notes.rst.
+The rows of the OTA, reset switch and comparator alone come from their own configurations
+in the same run. The 30-sample droop row comes from `signoff sim signoff/junco.toml droop
+--corner fast_hot,slow_cold --samples 30`, and the 30-sample trim runs from `make
+mismatch30`, both recorded in doc/design_notes.rst.
 
 The project's own rows hold findings of the design review in the same run: the residue
-changes sign at code 149 for +100 mV (typ), the summing-node common mode is within 4.8 mV
+changes sign at code 149 for +100 mV (typ), the summing-node common mode is within 4.5 mV
 of vcm when the reset switches first open (fast_hot), a sample that starts the periodic
-refresh is settled within 0.083 LSB when the array parks (fast_hot), the function record
-holds one refresh at an idle input of +302 mV (typ), and idle inputs of -0.5 V and near
-full scale give no missed or extra crossing through the refresh after the power-up walk
-(slow_cold, and fast_hot near full scale). Open items are listed in signoff/pending.
+refresh is settled within 0.079 LSB when the array parks (fast_hot), the summed dt of the
+triangle record stays within 0.875 tick of the time between its samples (every corner),
+the function record holds one refresh at an idle input of +302 mV (typ), and idle inputs
+of -0.5 V and near full scale give no missed or extra crossing through the refresh after
+the power-up walk (slow_cold, and fast_hot near full scale). The four planted faults are
+caught: a DAC unit of the wrong width by the mapping row, a thermometer unit wired to the
+next unit's switch by the model's SNDR (28.0 dB), a walk rule that counts closely spaced
+steps by the controller bench (5196 failures), and a swapped pair drain in the OTA layout
+by LVS. Open items are listed in signoff/pending.
 
-That run took 4326 s and failed on the trim time-out. For its last 45 minutes the
-30-sample runs of this work shared its 8 cores, so its wall time is high, and CI has not
-yet passed within the 30 minutes it aims at. The extracted comparators carry every finger
-as its own device, which doubles the simulation time of every front-end deck, and the 32
-trim runs of seven simulations each take about half of all CPU time.
+Every configuration ended in SIGNOFF PASS. The run took 4403 s (73 minutes) and 481
+CPU-minutes on 8 cores, more than twice the 30 minutes that CI aims at. The trim bench
+(32 runs of seven decks) took 186 run-minutes, droop (32 runs) 83, loopdelay 57 with two
+decks a run, and triangle 34. doc/design_notes.rst gives the breakdown.
+
+The datasheet is doc/datasheet.rst, and the production trim is doc/trim_procedure.rst.
 
 ## Use
 
 Two commands do everything on a fresh machine of this kind (ngspice, Icarus Verilog,
-xschem, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, the IHP SG13G2 kit
-under `$PDK_ROOT` and `signoff` on the path). The first runs
+xschem, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, Yosys, OpenROAD
+with OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT` and
+`signoff` on the path). The first runs
 the whole converter at the typical corner from power-up and prints its codes and delta-t:
 
     make function
@@ -170,5 +172,10 @@ of its input (missed and extra crossings, code error, delta-t error).
 python/junco_level/rebuild.py rebuilds the input from a record of (code, dt, up) samples by
 linear interpolation through the crossed levels and prints SNDR and ENOB at a given frequency
 (`python3 -m junco_level.rebuild RECORD --bits 8 --frequency HZ`). Both have their tests in
-python/tests/ and their inputs in tests/cases/. Design notes and the design review are in
-doc/.
+python/tests/ and their inputs in tests/cases/. model/ holds the real-number SystemVerilog
+model of the front end, one module a block, and benches/model.py takes its parameters from
+block decks at the corner, times a short transistor deck against it and runs it with the
+controller RTL on the SNDR sine. tests/logic/ holds the controller's self-checking bench in
+Icarus, which benches/logic.py runs case by case. flow/run.py takes the controller through
+the stock OpenROAD flow (`make flow`) and times it at the slow and fast corners. The
+datasheet, the trim procedure, the design notes and the design review are in doc/.
