@@ -508,6 +508,12 @@ as long as alone (a trim run 5 to 8 minutes against 3 at typ).
      - 1
      - 2.6
 
+A faster ramp in the threshold deck does not help. With 2 LSB/us instead of 1, two trim
+runs at typ (``signoff sim signoff/junco.toml trim --corner typ --samples 2 -j 2``, run
+beside the same command on the unchanged deck) took 298 s against 312 s, and the
+thresholds moved by up to 0.013 mV. The ramp is a small part of each deck, so the deck was
+left at 1 LSB/us.
+
 Trim and droop with 8 samples at four corners take more than half the CPU time. Getting
 CI under 30 minutes needs about half of the CPU time cut. Not tried yet: one threshold deck
 taking the three codes of a sample in turn with a refresh between them instead of three
