@@ -512,7 +512,12 @@ A faster ramp in the threshold deck does not help. With 2 LSB/us instead of 1, t
 runs at typ (``signoff sim signoff/junco.toml trim --corner typ --samples 2 -j 2``, run
 beside the same command on the unchanged deck) took 298 s against 312 s, and the
 thresholds moved by up to 0.013 mV. The ramp is a small part of each deck, so the deck was
-left at 1 LSB/us.
+left at 1 LSB/us. Run alone, the code-128 threshold deck of that run's sample 1 took 30.5 s
+of analysis, and the same deck stopped where its ramp begins took 18.0 s. The start from
+zero charge with the supply ramp, the 6 us reset and the refresh take 60 % of each of the
+six threshold decks of a trim run, so one deck for the three codes with a refresh between
+them, and one for the three trim settings of the search, would each save two of those
+starts.
 
 Trim and droop with 8 samples at four corners take more than half the CPU time. Getting
 CI under 30 minutes needs about half of the CPU time cut. Not tried yet: one threshold deck
