@@ -3,6 +3,8 @@
 import re
 import sys
 
+import numpy
+
 
 class SimulationError(Exception):
     pass
@@ -24,6 +26,18 @@ def flattened(path, seen=()):
         else:
             lines.append(line)
     return "\n".join(lines)
+
+
+def columns(folder, name, count, what=None):
+    """The columns of the wrdata file NAME.txt in folder, which must hold count of them."""
+    path = folder / f"{name}.txt"
+    try:
+        data = numpy.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{name}: cannot read {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != count:
+        raise SimulationError(f"{name}: {path} does not hold {what or f'{count} columns'}")
+    return data.T
 
 
 def check(name, returncode, log):

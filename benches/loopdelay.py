@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from decks import SimulationError, check, flattened, run
+from decks import SimulationError, check, columns, flattened, run
 
 ROOT = Path(__file__).resolve().parents[1]
 LSB = 0.6 / 128
@@ -112,17 +112,6 @@ def crossing(time, wave, level, after, before, rising, last):
     return time[k] + fraction * (time[k + 1] - time[k])
 
 
-def read(folder, name):
-    path = folder / f"{name}.txt"
-    try:
-        data = numpy.loadtxt(path, skiprows=1)
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"{name}: cannot read {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 5:
-        raise SimulationError(f"{name}: {path} does not hold time, input, park, vdd and residue")
-    return data.T
-
-
 def delays(bits, data, name):
     """Loop delay of each step in us, timed from the input's threshold crossing to the
     residue settled within 0.25 LSB of its new level."""
@@ -178,7 +167,7 @@ def main():
 
     found, after = {}, {}
     for name, (bits, _) in runs.items():
-        data = read(folder, name)
+        data = columns(folder, name, 5, "time, input, park, vdd and residue")
         found[bits] = delays(bits, data, name)
         after[bits] = single(bits, data, name)
     for bits in (6, 8):

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy
 
-from decks import SimulationError, flattened, run
+from decks import SimulationError, columns, flattened, run
 from junco_level.rebuild import read_samples, rebuild
 from junco_level.record import RecordError
 from loopdelay import crossing
@@ -82,18 +82,6 @@ def corner_header():
 
 def netlist():
     return f'.include "{os.environ["SIGNOFF_NETLIST"]}"'
-
-
-def table(name, columns):
-    """Columns of a wrdata file, checked for their count."""
-    path = folder() / f"{name}.txt"
-    try:
-        data = numpy.loadtxt(path, skiprows=1)
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"{name}: cannot read {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != columns:
-        raise SimulationError(f"{name}: {path} does not hold {columns} columns")
-    return data.T
 
 
 def control(name, nodes, end, step="20n", options=""):
@@ -295,7 +283,7 @@ def array():
         control("array", ["v(sump)-v(sumn)"], end, "0.1n", "0 2n"),
     ])
     simulate("array", body, [])
-    time, difference = table("array", 2)
+    time, difference = columns(folder(), "array", 2)
     settled = [numpy.interp(start - 2e-9, time, difference) for start in starts[1:]]
     # sump - sumn = k (vin - level), with k from the input step at mid-scale
     scale = (settled[-1] - settled[-2]) / ARRAY_INPUT_STEP
@@ -356,7 +344,7 @@ def first_order(time, wave, start, before, after, end):
 
 def residue():
     simulate("residue", residue_deck(), [])
-    time, wave, difference = table("residue", 3)
+    time, wave, difference = columns(folder(), "residue", 3)
     levels = [plateau(time, difference, moment) for moment in (INPUT_UP, ARRAY_UP, INPUT_DOWN, ARRAY_DOWN)]
     levels.append(plateau(time, difference, DROOP_FROM))
     inputs = [plateau(time, wave, moment) for moment in (INPUT_UP, ARRAY_UP, ARRAY_DOWN)]
@@ -545,7 +533,7 @@ def main():
         raise SimulationError("model_steps: trace.txt does not hold time, input, park and residue")
     model_delays = delays("model_steps", trace[0], trace[1], trace[2], trace[3], 0.5)
 
-    time, wave, park, residue_half = table("converter", 4)
+    time, wave, park, residue_half = columns(folder(), "converter", 4)
     transistor_delays = delays("converter", time, wave, park, residue_half, corner_vdd / 2)
     errors = [100 * abs(model - transistor) / transistor for model, transistor in zip(model_delays, transistor_delays)]
     worst = max(range(len(errors)), key=errors.__getitem__)

@@ -222,17 +222,23 @@ def trim_plot(plt, runs, out):
     return finish(figure, out / "trim.png", footnote(chosen, extra))
 
 
-# droop
-
-def droop_wave(point, code):
-    """Time from the start of the hold in us and the residue's change in LSB."""
-    path = point.file(f"droop_code{code}.txt")
+def two_columns(path, what):
+    """A wrdata file of two columns and two rows or more."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise Missing(f"{path} is garbled: {error}") from None
     if data.shape[1] != 2 or len(data) < 2:
-        raise Missing(f"{path} does not hold time and residue columns")
+        raise Missing(f"{path} does not hold {what} columns")
+    return data
+
+
+# droop
+
+def droop_wave(point, code):
+    """Time from the start of the hold in us and the residue's change in LSB."""
+    path = point.file(f"droop_code{code}.txt")
+    data = two_columns(path, "time and residue")
     deck = point.file("run.sp").read_text(errors="replace")
     opened = re.findall(r"(?im)^\.param\b.*?\bopened\s*=\s*(\S+)", deck)
     if not opened:
@@ -409,14 +415,7 @@ def noise_data(runs):
     figures = {name: point.value(values, name) for name in NOISE_FIGURES}
     spectra = {}
     for name in ("ota", "comparator"):
-        path = point.file(f"{name}_noise.txt")
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except ValueError as error:
-            raise Missing(f"{path} is garbled: {error}") from None
-        if data.shape[1] != 2 or len(data) < 2:
-            raise Missing(f"{path} does not hold frequency and density columns")
-        spectra[name] = data.T
+        spectra[name] = two_columns(point.file(f"{name}_noise.txt"), "frequency and density").T
     return chosen, figures, spectra
 
 
