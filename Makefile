@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ota reset_switch comparator bias dac_unit dac_fine rstring input_switch
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELL_CONFIGS := $(filter-out signoff/junco.toml %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
@@ -36,9 +36,22 @@ setup:
 	@mkdir -p $(HOME)/.xschem
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
-# the test command: every configuration signed off, the measurement's own tests, the open items
+# The test command: every configuration signed off, the measurement's own tests, the open
+# items. The drawn cells' configurations run beside the converter's, one core each, and
+# their output follows its own.
 check: setup all
-	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
+	@echo "check: the converter's configuration with the drawn cells' beside it, then pytest: about 30 minutes on 8 cores"
+	@status=0; mkdir -p build/check; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config -j 1 > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	done; \
+	signoff run signoff/junco.toml -j $(JOBS) || status=1; \
+	wait; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/check/$$name.log; \
+	  [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
 	PYTHONPATH=python $(PYTHON) -m pytest -q || status=1; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

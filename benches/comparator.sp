@@ -71,24 +71,43 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   alter vt2 dc = $&v2
   alter vt1 dc = $&v1
   alter vt0 dc = $&v0
-  * three sweeps, each finer and narrower, so that each point costs where it counts
-  dc vdp -20m 30m 0.5m
-  let coarse = 1
-  meas dc coarse when v(out)=$vhalf rise=1
-  if coarse > 0.5
-    set failed = 1
-    echo "no crossing at index $index"
-    let coarse = 0
+  * Sweeps each finer and narrower, so that each point costs where it counts. From the
+  * second code on, each code moves the threshold by about 0.65 mV, so the first sweep
+  * looks from 0.3 mV below to 1.2 mV above the last threshold, and the whole range only
+  * where that misses.
+  set found = 0
+  if $first = 0
+    let lo = $prev_fine - 0.3m
+    let hi = $prev_fine + 1.2m
+    dc vdp $&lo $&hi 20u
+    let out_first = v(out)[0]
+    let out_last = v(out)[length(v(out)) - 1]
+    if out_first < $vhalf
+      if out_last > $vhalf
+        meas dc middle when v(out)=$vhalf rise=1
+        set found = 1
+      end
+    end
   end
-  let lo = coarse - 0.6m
-  let hi = coarse + 0.6m
-  dc vdp $&lo $&hi 20u
-  let middle = 1
-  meas dc middle when v(out)=$vhalf rise=1
-  if middle > 0.5
-    set failed = 1
-    echo "no middle crossing at index $index"
-    let middle = 0
+  if $found = 0
+    dc vdp -20m 30m 0.5m
+    let coarse = 1
+    meas dc coarse when v(out)=$vhalf rise=1
+    if coarse > 0.5
+      set failed = 1
+      echo "no crossing at index $index"
+      let coarse = 0
+    end
+    let lo = coarse - 0.6m
+    let hi = coarse + 0.6m
+    dc vdp $&lo $&hi 20u
+    let middle = 1
+    meas dc middle when v(out)=$vhalf rise=1
+    if middle > 0.5
+      set failed = 1
+      echo "no middle crossing at index $index"
+      let middle = 0
+    end
   end
   let lo = middle - 25u
   let hi = middle + 25u
@@ -111,6 +130,7 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   end
   set first = 0
   set prev = $&thr
+  set prev_fine = $&fine
   if $index = 0
     set thr_m15 = $&thr
   end

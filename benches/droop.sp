@@ -17,6 +17,12 @@ junco-level droop, 200 us of idle input after a refresh with the residue at the 
 .param unit=49f feedback={8*unit} node={40*unit+80f}
 .csparam opened={opened} lsb={lsb} feedback={feedback} node={node}
 
+* The step may grow to 1 us in the hold. Through the supply ramp and the return from the
+* refresh a corner every 200 ns holds it shorter: a 4 us step across the return stopped
+* ngspice at slow_cold.
+vguard guard 0 pulse(0 1 0 200n 200n 0 400n {ceil((opened+3u)/400n)})
+rguard guard 0 1meg
+
 * the input ramps up with the supply
 vinput input 0 pwl(0 0 1u {(code-128)*lsb+0.9*lsb})
 
@@ -35,7 +41,7 @@ let worst = 0
 foreach level 128 8 248
   alterparam code = $level
   reset
-  tran 20n $&stop 0 200n uic
+  tran 20n $&stop 0 1u uic
   let residue = (v(xdut.xfrontend.outn) - v(xdut.xfrontend.outp))/2
   meas tran residue_start find residue at=$&start
   meas tran residue_end find residue at=$&end

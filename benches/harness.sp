@@ -1,3 +1,7 @@
+* reltol 3e-4 in place of the project's 1e-4 moved loop delays by 1 ns at most, left the
+* triangle and function records unchanged, and took a fifth to a third less time
+.option reltol=3e-4
+
 * supply ramp through the package
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.5

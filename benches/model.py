@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy
 
-from decks import SimulationError, columns, flattened, run
+from decks import EDGE, SimulationError, code_drives, columns, flattened, run
 from junco_level.rebuild import read_samples, rebuild
 from junco_level.record import RecordError
 from loopdelay import crossing
@@ -27,7 +27,6 @@ ROOT = Path(__file__).resolve().parents[1]
 LSB = 0.6 / 128
 CLOCK = 125e-9
 FIRST_EDGE = 50e-9
-EDGE = 1e-9
 MODEL_FILES = ["model/array.sv", "model/residue.sv", "model/comparator.sv", "model/window.sv",
                "model/frontend.sv", "model/model_bench.sv", "rtl/controller.sv"]
 
@@ -224,24 +223,6 @@ def array_slots():
     codes = [16 * count for count in range(9)] + [128 + tap for tap in range(1, 16)]
     codes += [16 * count for count in range(9, 16)]
     return [(code, SLOT) for code in codes] + [(128, LONG_SLOT), (128, LONG_SLOT)]
-
-
-def code_drives(schedule, vdd, resistance=None):
-    """PWL sources for therm and fine from (time, code) pairs with 1 ns edges, each through a
-    controller pin's resistance when one is given."""
-    lines = []
-    pins = [(f"therm{unit}", lambda code, unit=unit: int(code // 16 > unit)) for unit in range(15)]
-    pins += [(f"fine{tap}", lambda code, tap=tap: int(code % 16 == tap)) for tap in range(16)]
-    for pin, level in pins:
-        points = [f"0 {level(schedule[0][1]) * vdd:.6g}"]
-        for (time, code), (_, before) in zip(schedule[1:], schedule[:-1]):
-            if level(code) != level(before):
-                points.append(f"{time:.6g} {level(before) * vdd:.6g} {time + EDGE:.6g} {level(code) * vdd:.6g}")
-        if resistance:
-            lines += [f"v{pin} {pin}_drive 0 pwl({' '.join(points)})", f"r{pin} {pin}_drive {pin} {resistance}"]
-        else:
-            lines.append(f"v{pin} {pin} 0 pwl({' '.join(points)})")
-    return lines
 
 
 def array():

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from decks import SimulationError, check, flattened, run
+from decks import EDGE, SimulationError, check, code_drives, drives, flattened, run
 
 ROOT = Path(__file__).resolve().parents[1]
 SEARCH_TEMP, SEARCH_VDD = 27, 1.2
@@ -14,6 +14,14 @@ FULL_TRIM = 15
 # input travel each side of the level, in LSB: the full trim and the offset need 5, while
 # the untrimmed and trimmed thresholds lie within 1 LSB of the ideal ones
 SPAN_FULL, SPAN_NEAR = 5, 3
+LSB = 0.6 / 128
+RATE = LSB / 1e-6
+# the reset switches open at OPENED after the supply ramp, and each later refresh holds
+# them closed for REFRESH; the array returns half a clock after they open
+OPENED = 6e-6
+REFRESH = 1e-6
+RETURN = 62.5e-9
+MOVE = 0.5e-6
 
 
 def header(temp, vdd):
@@ -24,12 +32,12 @@ def header(temp, vdd):
     return text
 
 
-def trim_bits(prefix, value):
-    """A signed trim value as its sign bit and four magnitude bits."""
-    magnitude = abs(value)
-    bits = {f"{prefix}4": int(value < 0)}
-    bits |= {f"{prefix}{bit}": (magnitude >> bit) & 1 for bit in range(4)}
-    return " ".join(f"{name}={level}" for name, level in bits.items())
+def trim_pins(prefix, index):
+    """The pins of one signed trim, sign bit first, with the level of each for a pair of
+    trims (up, down) whose entry index is that comparator's."""
+    pins = [(f"{prefix}4", lambda trims: int(trims[index] < 0))]
+    pins += [(f"{prefix}{bit}", lambda trims, bit=bit: (abs(trims[index]) >> bit) & 1) for bit in range(4)]
+    return pins
 
 
 def simulate(name, body, wanted):
@@ -52,17 +60,90 @@ def simulate(name, body, wanted):
     return values
 
 
-def thresholds(name, temp, vdd, code, trim_up, trim_down, span=SPAN_NEAR):
+def ramps(segments, refresh):
+    """Times of each segment's ramp, the input's PWL points and the drives' schedules.
+
+    Each segment holds the input travel below its level, ramps it up through the level and
+    back down at 1 LSB/us, and is measured from its rising start to 0.3 us after its end.
+    Between segments the trims change, and with refresh the array parks and returns at
+    the next code, with the input moved while parked.
+    """
+    times, wave = [], []
+    reset, codes, trims = [(0, 1)], [(0, 128)], []
+    start = 0.0
+    for index, (code, trim_up, trim_down, span) in enumerate(segments):
+        level, travel = (code - 128) * LSB, span * LSB
+        if index == 0:
+            opened = OPENED
+            wave.append((0, level - travel))
+        else:
+            opened = start + REFRESH if refresh else start
+            wave += [(start + EDGE, wave[-1][1]), (start + MOVE, level - travel)]
+            if refresh:
+                reset.append((start, 1))
+                codes.append((start, 128))
+        if index == 0 or refresh:
+            reset.append((opened, 0))
+            codes.append((opened + RETURN, code))
+        trims.append((start, (trim_up, trim_down)))
+        rising = opened + 1.5e-6
+        peak = rising + 2 * travel / RATE
+        falling = peak + 2 * travel / RATE
+        times.append((level, rising, peak, falling))
+        wave += [(rising, level - travel), (peak, level + travel), (falling, level - travel)]
+        start = falling + 0.3e-6
+    return times, wave, reset, codes, trims, start
+
+
+def thresholds(name, temp, vdd, segments, refresh=False):
+    """Input-referred errors in mV of the up and down thresholds, one pair a segment of
+    (code, trim up, trim down, span in LSB), against the ideal level of each threshold."""
+    times, wave, reset, codes, trims, end = ramps(segments, refresh)
+    supply = float(vdd)
+    measures = []
+    for index, (level, rising, peak, falling) in enumerate(times):
+        window, after = f"from={rising:.6g} to={peak:.6g}", f"from={peak:.6g} to={falling + 0.3e-6:.6g}"
+        measures += [
+            f".meas tran up_on{index} find v(input) when v(up)={{vdd/2}} rise=1 {window}",
+            f".meas tran up_off{index} find v(input) when v(up)={{vdd/2}} fall=1 {after}",
+            f".meas tran dn_off{index} find v(input) when v(dn)={{vdd/2}} fall=1 {window}",
+            f".meas tran dn_on{index} find v(input) when v(dn)={{vdd/2}} rise=1 {after}",
+            f".meas tran up_error_mv{index} param='1000*((up_on{index}+up_off{index})/2-({level:.6g})-lsb)'",
+            f".meas tran dn_error_mv{index} param='1000*((dn_on{index}+dn_off{index})/2-({level:.6g})+lsb)'",
+        ]
+    harness = flattened(ROOT / "benches" / "static_harness.sp")
+    # the harness's single refresh, code and trims give way to the segments' drives
+    harness = "\n".join(line for line in harness.split("\n")
+                        if not re.match(r"[vr](reset|park|therm\d+|fine\d+|trim_\w+) ", line))
     body = "\n".join([
         header(temp, vdd),
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        f".param code={code} mode6=0 span={span}",
-        f".param {trim_bits('tu', trim_up)} {trim_bits('td', trim_down)}",
-        flattened(ROOT / "benches" / "threshold.sp"),
+        flattened(ROOT / "spice" / "junco_level.sp"),
+        f".param mode6=0 lsb={LSB}",
+        harness,
+        *drives([("ota_rst", lambda state: state)], reset, supply, "1k"),
+        *drives([("park", lambda state: state)], [(time + RETURN if not state else time, state) for time, state in reset], supply, "1k"),
+        *code_drives(codes, supply, "1k"),
+        *drives(trim_pins("trim_up", 0) + trim_pins("trim_dn", 1), trims, supply),
+        f"vinput input 0 pwl({' '.join(f'{time:.6g} {value:.6g}' for time, value in wave)})",
+        ".save v(input) v(up) v(dn)",
+        "* reltol 3e-4 in place of the project's 1e-4 moved the thresholds by 0.02 mV at most",
+        "* and took a third less time",
+        ".option reltol=3e-4",
+        "* The transient starts from zero charge (uic) where the supply ramp of static_harness.sp",
+        "* starts. The operating point with the supply at zero and the references already on",
+        "* forward-biases the switch wells, and at slow_cold ngspice fell back to a transient",
+        "* operating point that ran for tens of minutes.",
+        "* The step may grow to 500 ns between the comparators' edges. Against 100 ns that took a",
+        "* sixth less time and moved the thresholds by 0.02 mV at most.",
+        f".tran 100n {end:.6g} 0 500n uic",
+        "* each threshold is taken halfway between its rising and falling toggles, so that",
+        "* the comparators' delay cancels",
+        *measures,
     ])
-    values = simulate(name, body, ["up_error_mv", "dn_error_mv"])
-    # input-referred, in mV, against the ideal level of each threshold
-    return values["up_error_mv"], values["dn_error_mv"]
+    wanted = [f"{edge}_error_mv{index}" for index in range(len(segments)) for edge in ("up", "dn")]
+    values = simulate(name, body, wanted)
+    return [(values[f"up_error_mv{index}"], values[f"dn_error_mv{index}"]) for index in range(len(segments))]
 
 
 def trim_steps(name, temp, vdd):
@@ -92,14 +173,14 @@ def choose(offset, plus, minus):
 def main():
     """Search at 27 C and 1.2 V on the corner's process, then hold the trim at the corner.
 
-    The search takes the untrimmed thresholds at code 128 and the thresholds with both trims
-    at +15 and at -15. The chosen codes are then held while the thresholds at codes 4, 128
-    and 252 are taken at the corner itself.
+    The search deck takes the untrimmed thresholds at code 128, then the thresholds with
+    both trims at +15 and at -15, changing the trims between ramps. The chosen codes are
+    then held while one deck takes the thresholds at codes 4, 128 and 252 at the corner
+    itself, with a refresh before each code as the controller makes one.
     """
     corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    up0, down0 = thresholds("search_untrimmed", SEARCH_TEMP, SEARCH_VDD, 128, 0, 0)
-    up_plus, down_plus = thresholds("search_plus", SEARCH_TEMP, SEARCH_VDD, 128, FULL_TRIM, FULL_TRIM, SPAN_FULL)
-    up_minus, down_minus = thresholds("search_minus", SEARCH_TEMP, SEARCH_VDD, 128, -FULL_TRIM, -FULL_TRIM, SPAN_FULL)
+    searched = [(128, 0, 0, SPAN_NEAR), (128, FULL_TRIM, FULL_TRIM, SPAN_FULL), (128, -FULL_TRIM, -FULL_TRIM, SPAN_FULL)]
+    (up0, down0), (up_plus, down_plus), (up_minus, down_minus) = thresholds("search", SEARCH_TEMP, SEARCH_VDD, searched)
     trim_up, margin_up = choose(up0, up_plus, up_minus)
     trim_down, margin_down = choose(down0, down_plus, down_minus)
     print(f"untrimmed_up_mv = {up0:.4f}")
@@ -111,9 +192,9 @@ def main():
     print(f"trim_up_code = {trim_up}")
     print(f"trim_dn_code = {trim_down}")
 
+    held = [(code, trim_up, trim_down, SPAN_NEAR) for code in CODES]
     worst = 0.0
-    for code in CODES:
-        up, down = thresholds(f"corner_code{code}", corner_temp, corner_vdd, code, trim_up, trim_down)
+    for code, (up, down) in zip(CODES, thresholds("corner", corner_temp, corner_vdd, held, refresh=True)):
         print(f"up_error_code{code}_mv = {up:.4f}")
         print(f"dn_error_code{code}_mv = {down:.4f}")
         worst = max(worst, abs(up), abs(down))
