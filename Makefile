@@ -70,7 +70,7 @@ triangle-phases: all
 
 # trim and droop with 30 mismatch samples at the two corners that stress them
 mismatch30: all
-	@echo "trim and droop, 30 samples at fast_hot and slow_cold: about 220 CPU-minutes, half an hour on 8 cores"
+	@echo "trim and droop, 30 samples at fast_hot and slow_cold: about 170 CPU-minutes, 25 minutes on 8 cores"
 	signoff sim signoff/junco.toml trim droop --corner fast_hot,slow_cold --samples 30 -j $(JOBS) --out build/mismatch30
 
 # each block's shortest bench where the specification's ranges cross
@@ -82,7 +82,7 @@ crossings: all
 # and droop with 8 mismatch samples, the model's spectrum, energy per sample and noise.
 figures: all
 	@echo "figures: loopdelay, trim and droop with 8 samples, model, activity and noise at typ,"
-	@echo "then doc/figures/curves.py: about 90 CPU-minutes, 20 minutes on 8 cores"
+	@echo "then doc/figures/curves.py: about 35 CPU-minutes, 11 minutes on 8 cores"
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	signoff sim signoff/junco.toml loopdelay model --corner typ -j $(JOBS) --out build/figures/loopdelay
 	signoff sim signoff/junco.toml trim droop --corner typ --samples 8 -j $(JOBS) --out build/figures/mismatch

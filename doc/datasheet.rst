@@ -146,7 +146,7 @@ Characteristics
 
 Each row is the specification's limit and the worst value over the corners typ, slow_cold,
 slow_hot and fast_hot, and over 8 mismatch samples where the row has them, from the run of
-``bash .ci/run`` on a clean clone on 2026-12-23 (commit 3cc71a9). Extracted core means the
+``bash .ci/run`` on a clean clone on 2026-12-23 (commit c88869e). Extracted core means the
 OTA, the reset switch and the comparators extracted from their layouts and the bias block,
 array and ladder schematic. Model means the real-number model with its parameters from
 block decks of the extracted core at the same corner.
@@ -196,7 +196,7 @@ block decks of the extracted core at the same corner.
      - extracted core
    * - droop over 200 us of idle input
      - 0.25 LSB or less
-     - 0.0556 LSB
+     - 0.0624 LSB
      - fast_hot, sample 2
      - extracted core
    * - static power, idle input
@@ -216,7 +216,7 @@ block decks of the extracted core at the same corner.
      - model
    * - model loop delay against the transistors'
      - 15 % or less
-     - 1.04 %
+     - 0.98 %
      - fast_hot
      - model and extracted core
    * - function from power-up, code error
@@ -289,27 +289,29 @@ Curves
 ------
 
 Loop delay over the clock phase at typ, from ``signoff sim signoff/junco.toml loopdelay
---corner typ`` on 2026-12-23, with the ota, reset switch and comparators extracted. Each
-step is timed from the instant the input crosses the threshold to the DAC settled within
-0.25 LSB.
+--corner typ`` on 2026-12-23 at commit c88869e, with the ota, reset switch and comparators
+extracted. Each step is timed from the instant the input crosses the threshold to the DAC
+settled within 0.25 LSB.
 
 .. image:: figures/loopdelay.png
 
 Threshold error before and after trim over the 8 mismatch samples at typ, from
-``signoff sim signoff/junco.toml trim --corner typ --samples 8`` on 2026-12-23.
+``signoff sim signoff/junco.toml trim --corner typ --samples 8`` on 2026-12-23 at commit
+c88869e.
 
 .. image:: figures/trim.png
 
 Droop over 200 us of idle input after a refresh, at codes 8, 128 and 248, 8 mismatch
-samples at typ, from ``signoff sim signoff/junco.toml droop --corner typ`` on 2026-12-23.
+samples at typ, from ``signoff sim signoff/junco.toml droop --corner typ`` on 2026-12-23 at
+commit c88869e.
 
 .. image:: figures/droop.png
 
 Output spectrum of the real-number model for a -1 dBFS 100 Hz sine in 8-bit mode, rebuilt
 by linear interpolation through the crossed levels, from ``signoff sim signoff/junco.toml
-model --corner typ`` on 2026-12-23 (model, with its parameters from block decks of the
-extracted cells at typ). SNDR is 62.2 dB and ENOB 10.0, above the 8-bit quantisation
-because the rebuild interpolates between crossings.
+model --corner typ`` on 2026-12-23 at commit c88869e (model, with its parameters from block
+decks of the extracted cells at typ). SNDR is 62.2 dB and ENOB 10.0, above the 8-bit
+quantisation because the rebuild interpolates between crossings.
 
 .. image:: figures/model_spectrum.png
 

@@ -299,8 +299,8 @@ Operating point of the front-end benches
    one mismatch sample at slow_cold and code 252, and ngspice's transient fallback stopped
    on a small time step. The front-end harness now ramps the supply from zero over 1 us,
    as the whole-converter harness does, so the operating point at the start is the trivial
-   one. The droop bench also limits its time step to 200 ns, since a 4 us step across the
-   return from the refresh stopped it at slow_cold. One mismatch sample at typical still
+   one. The droop bench also holds its time step to 200 ns through the supply ramp and the
+   return from the refresh, since a 4 us step across the return stopped it at slow_cold. One mismatch sample at typical still
    stopped on a small time step at the end of the park edge, whatever the step limit. The
    harness now drives park, ota_rst and the code through 1 kOhm, the output resistance of a
    controller pin, which the ideal sources had left out.
@@ -336,6 +336,36 @@ Time step of the threshold and whole-converter decks
    0.5 mV, 20 uV and 1 uV instead of two of 0.1 mV and 1 uV. That halved its time (28 s
    against 53 s, fast_hot sample 1 with the cell extracted), and no threshold moved by
    more than 0.00001 mV.
+
+   For CI time the threshold decks now let the step grow to 500 ns and run at reltol 3e-4,
+   and the whole-converter decks run at reltol 3e-4 through the harness. On the typ decks
+   of sample 1 the 500 ns limit took a sixth less time than 100 ns and moved the
+   thresholds by 0.021 mV at most. Against reltol 1e-4, 3e-4 moved the thresholds of
+   samples 1 and 2 at typ by 0.020 mV at most and the loop delays by 0.8 ns at most, and left
+   the triangle, function and end records unchanged, while the whole-converter decks took
+   a fifth to a third less time. From the second trim code on, the comparator sweep starts
+   with a 20 uV sweep from 0.3 mV below to 1.2 mV above the last threshold, and falls back
+   to the whole range where that finds no crossing. Its figures at typ, samples 1 and 2,
+   came out as before to 0.00001 mV, in 20 s against 26 s.
+
+Droop hold at a 200 ns step
+   The droop bench held its step to 200 ns over the whole 200 us, and the hold took two
+   thirds of its time points. A pulse source with a corner every 200 ns now holds the step
+   through the supply ramp and the return, and the step may grow to 1 us in the hold. A
+   run at fast_hot took 38 s against 55 s, both with the KLU solver. Sample 2 at fast_hot, the worst of the CI run
+   of 2026-12-23 at 0.0556 LSB, read 0.0624 LSB
+   (``signoff sim signoff/junco.toml trim droop --corner slow_cold,fast_hot --samples 2``).
+   Droop below about 0.02 LSB is at the bench's floor: sample 1 at typ read 0.0096 LSB with
+   the 200 ns step and reltol 1e-4 or 1e-6, 0.0056 LSB with a 1 us step, and 0.0061 to
+   0.016 LSB at its three codes with ngspice's KLU solver, whatever the reltol. gmin of
+   1e-15 and abstol of 1e-15 changed nothing.
+
+KLU solver that stopped a threshold deck
+   KLU took about a tenth less time than the default Sparse solver, but the corner deck of
+   slow_cold sample 1 stopped with a time step too small on vdd at 0.41 us of the supply
+   ramp, where Sparse ran through (``signoff sim signoff/junco.toml trim droop --corner
+   slow_cold --samples 2``). With KLU the droop figures also moved, as the note above
+   gives. The project stays on Sparse.
 
 Bench file that shadowed a cell file
    ngspice looks an included name up along its source path first, so ``.include cdac.sp``
@@ -467,60 +497,79 @@ of these seeds are the CI samples.
 Simulation time
 ---------------
 
-The CI run of 2026-12-23 on a clean clone (commit 3cc71a9) took 4403 s of wall time and
-481 CPU-minutes on 8 cores, against the 30 minutes that CI aims at. The spec check of the
-converter's configuration took 3676 s, its planted faults 420 s and the comparator's
-configuration 264 s, one configuration after another. The wall time of each run, summed
-over the runs of a bench, was as follows. With every core busy each run took 1.5 to 2 times
-as long as alone (a trim run 5 to 8 minutes against 3 at typ).
+The CI run of 2026-12-23 on a clean clone at commit 3cc71a9 took 4403 s of wall time on 8
+cores, against the 30 minutes that CI aims at. The trim bench ran seven decks a run, six
+of them threshold decks that each started from zero charge, and took 186 run-minutes.
+Droop took 83, loopdelay 57, triangle 34 and the end benches 31. The drawn cells'
+configurations ran after the converter's.
+
+Four changes brought the CI run of 2026-12-23 at commit c88869e to 1710 s, with every
+figure of the earlier run within the changes that the notes above give.
+
+* The trim bench runs one search deck, whose trims change between its three ramps, and
+  one corner deck, which takes codes 4, 128 and 252 in turn with a refresh before each as
+  the controller makes one. At typ sample 1 the thresholds came out within 0.006 mV of
+  the seven decks.
+* The threshold decks let the step grow to 500 ns, and they and the whole-converter decks
+  run at reltol 3e-4 (Time step of the threshold and whole-converter decks).
+* The comparator sweep starts near the last threshold, and the droop hold may take 1 us
+  steps (Droop hold at a 200 ns step).
+* make check runs the drawn cells' configurations beside the converter's, one core each.
+
+The wall time of each run, summed over the runs of a bench, was as follows in the two CI
+runs.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs
-     - run-minutes
-   * - trim (seven decks a run)
+     - run-minutes at 3cc71a9
+     - run-minutes at c88869e
+   * - trim
      - 32
      - 186
+     - 60
    * - droop
      - 32
      - 83
+     - 31
    * - loopdelay (two decks side by side)
      - 4
      - 57
+     - 29
    * - triangle
      - 4
      - 34
+     - 16
    * - end_high and end_low
      - 3
      - 31
+     - 13
    * - model
      - 4
      - 16
+     - 8
    * - function
      - 1
      - 9
+     - 4.3
    * - flow (two cores)
      - 1
      - 8.5
+     - 4.2
    * - logic
      - 1
      - 2.6
+     - 1.1
 
-A faster ramp in the threshold deck does not help. With 2 LSB/us instead of 1, two trim
-runs at typ (``signoff sim signoff/junco.toml trim --corner typ --samples 2 -j 2``, run
-beside the same command on the unchanged deck) took 298 s against 312 s, and the
-thresholds moved by up to 0.013 mV. The ramp is a small part of each deck, so the deck was
-left at 1 LSB/us. Run alone, the code-128 threshold deck of that run's sample 1 took 30.5 s
-of analysis, and the same deck stopped where its ramp begins took 18.0 s. The start from
-zero charge with the supply ramp, the 6 us reset and the refresh take 60 % of each of the
-six threshold decks of a trim run, so one deck for the three codes with a refresh between
-them, and one for the three trim settings of the search, would each save two of those
-starts.
+The converter's spec check took 1456 s and its planted faults 246 s. The end benches'
+rows come last among the converter's, so their three runs start about 20 minutes in and
+set the end of the spec check.
 
-Trim and droop with 8 samples at four corners take more than half the CPU time. Getting
-CI under 30 minutes needs about half of the CPU time cut. Not tried yet: one threshold deck
-taking the three codes of a sample in turn with a refresh between them instead of three
-decks, the comparator sweep at the corner alone instead of inside every trim run, and
-running the drawn cells' configurations beside the converter's instead of after it.
+Tried and dropped: a threshold ramp of 2 LSB/us saved 4% of a trim run (298 s against
+312 s for two runs at typ) and moved thresholds by 0.013 mV, since the comparators'
+toggles and not the ramp set each deck's time. A clock that falls 0.3 ns before each
+rising edge, in place of the guard source, and a guard with one corner a period, both
+gave time reversal errors in the loopdelay decks at typ, since falling clock edges need
+the guard as much as rising ones.

@@ -72,9 +72,8 @@ at each code by a static harness instead of the converter loop. It takes each th
 halfway between the comparator's rising and falling toggles on a 1 LSB/us ramp, which
 cancels the comparator's delay. The ramped production method of step 2 with the converter
 running has not been simulated. The table gives the offsets before and after trim for the
-8 mismatch samples of ``signoff sim signoff/junco.toml trim --corner typ --samples 8``
-(tt, 27 C, 1.2 V, schematic with the ota, reset_switch and comparator extracted, run of
-2026-12-23). After trim the errors are at code 128.
+8 mismatch samples at typ of the CI run of 2026-12-23 at commit c88869e (tt, 27 C, 1.2 V,
+schematic with the ota, reset_switch and comparator extracted). After trim the errors are at code 128.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +87,7 @@ running has not been simulated. The table gives the offsets before and after tri
      - down error after (mV)
      - worst after, codes 4 to 252 (mV)
    * - 1
-     - 0.45
+     - 0.44
      - 0.42
      - +1
      - -1
@@ -97,64 +96,64 @@ running has not been simulated. The table gives the offsets before and after tri
      - 0.59
    * - 2
      - -1.54
-     - -1.65
+     - -1.64
      - -2
      - +3
-     - -0.32
+     - -0.31
      - 0.26
-     - 0.70
+     - 0.71
    * - 3
      - 0.19
      - -0.65
      - 0
      - +1
      - 0.19
-     - -0.00
+     - -0.01
      - 0.52
    * - 4
-     - 0.19
+     - 0.18
      - -0.92
      - 0
      - +1
-     - 0.19
-     - -0.27
-     - 0.55
+     - 0.18
+     - -0.28
+     - 0.57
    * - 5
-     - -0.76
-     - -1.19
+     - -0.75
+     - -1.21
      - -1
      - +2
-     - -0.16
+     - -0.17
      - 0.09
-     - 0.64
+     - 0.65
    * - 6
      - 0.67
      - 0.16
      - +1
      - 0
      - 0.03
-     - 0.16
-     - 1.51
+     - 0.17
+     - 1.52
    * - 7
      - -2.29
      - -1.56
      - -4
      - +3
      - 0.11
-     - 0.31
-     - 0.53
+     - 0.32
+     - 0.51
    * - 8
      - 0.34
      - 0.19
      - +1
      - 0
-     - -0.29
-     - 0.19
-     - 0.93
+     - -0.30
+     - 0.22
+     - 0.95
 
 Before trim the offsets span -2.29 to +0.67 mV. After trim they lie within 0.32 mV at code
 128, about half the trim step of 0.63 to 0.67 mV. The worst error over codes 4, 128 and
-252 is 1.51 mV (sample 6, down threshold at code 4), where the code dependence adds to
-the trim's quantisation. Every sample's smaller range exceeds its offset by 6.75 mV or more.
+252 is 1.52 mV (sample 6, down threshold at code 4), where the code dependence adds to
+the trim's quantisation. Every sample's smaller range exceeds its offset by 6.72 mV or more.
 A positive code moves the up threshold down and the down threshold up, since the down
 comparator sees the residue inverted.

@@ -208,7 +208,7 @@ def trim_plot(plt, runs, out):
                   label=f"{corner} trimmed")
     for sign in (1, -1):
         axis.axhline(sign * THRESHOLD_LIMIT_MV, color="black", linestyle=":", linewidth=1)
-    axis.text(axis.get_xlim()[1], THRESHOLD_LIMIT_MV, "limit 2.3 mV", ha="right", va="bottom", fontsize=7)
+    axis.text(axis.get_xlim()[0], THRESHOLD_LIMIT_MV, " limit 2.3 mV", ha="left", va="bottom", fontsize=7)
     axis.axhline(0, color="grey", linewidth=0.5)
     samples = sorted({point.sample or 0 for point in chosen})
     axis.set_xticks(samples)

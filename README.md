@@ -51,7 +51,7 @@ The pictures are written by doc/figures/layout_png.py from the built layouts.
 ## Results
 
 Figures come from the run of `bash .ci/run` on a clean clone on 2026-12-23 (`signoff run`
-on the four configurations at commit 3cc71a9), unless a row names another run. In every
+on the four configurations at commit c88869e), unless a row names another run. In every
 converter run the OTA, the reset switch and the comparators are their extracted layouts,
 and the bias block, the array and the ladder are schematic with estimated wire loads
 (signoff calls such a run schematic). The worst value is over the corners typ, slow_cold,
@@ -68,12 +68,12 @@ the same corner.
 | trim range less untrimmed offset | 0 mV or more | 5.71 mV | fast_hot, sample 7 | extracted core | met |
 | triangle, missed and extra crossings | 0 | 0 | every corner | extracted core | met |
 | triangle, delta-t error | 1 period or less | 0.75 | every corner | extracted core | met |
-| droop over 200 us, 8 samples at typ | 0.25 LSB or less | 0.0122 LSB | typ, sample 6 | extracted core | met |
-| droop over 200 us, 8 samples at the other corners | 0.25 LSB or less | 0.0556 LSB | fast_hot, sample 2 | extracted core | met |
+| droop over 200 us, 8 samples at typ | 0.25 LSB or less | 0.0208 LSB | typ, sample 4 | extracted core | met |
+| droop over 200 us, 8 samples at the other corners | 0.25 LSB or less | 0.0624 LSB | fast_hot, sample 2 | extracted core | met |
 | droop over 200 us, 30 samples | 0.25 LSB or less | 0.112 LSB | fast_hot, sample 10 | extracted core | met, 30-sample run |
 | static power | 160 uW or less | 121.8 uW | typ | extracted core | met |
 | model SNDR, -1 dBFS 100 Hz, 8-bit mode | 44 dB or more | 61.9 dB | slow_hot | model | met |
-| model loop delay against the transistors' | 15 % or less | 1.04 % | fast_hot | model and extracted core | met |
+| model loop delay against the transistors' | 15 % or less | 0.98 % | fast_hot | model and extracted core | met |
 | function from power-up, code error | 1 LSB or less | 0 | typ | extracted core | met |
 | function, missed and extra crossings | 0 | 0 | typ | extracted core | met |
 | OTA phase margin, reset and tracking | 60 deg or more | 71.4 deg | fast_hot | extracted OTA and switch | met |
@@ -95,7 +95,7 @@ in the same run. The 30-sample droop row comes from `signoff sim signoff/junco.t
 mismatch30`, both recorded in doc/design_notes.rst.
 
 The project's own rows hold findings of the design review in the same run: the residue
-changes sign at code 149 for +100 mV (typ), the summing-node common mode is within 4.5 mV
+changes sign at code 149 for +100 mV (typ), the summing-node common mode is within 4.61 mV
 of vcm when the reset switches first open (fast_hot), a sample that starts the periodic
 refresh is settled within 0.079 LSB when the array parks (fast_hot), the summed dt of the
 triangle record stays within 0.875 tick of the time between its samples (every corner),
@@ -107,10 +107,11 @@ next unit's switch by the model's SNDR (28.0 dB), a walk rule that counts closel
 steps by the controller bench (5196 failures), and a swapped pair drain in the OTA layout
 by LVS. Open items are listed in signoff/pending.
 
-Every configuration ended in SIGNOFF PASS. The run took 4403 s (73 minutes) and 481
-CPU-minutes on 8 cores, more than twice the 30 minutes that CI aims at. The trim bench
-(32 runs of seven decks) took 186 run-minutes, droop (32 runs) 83, loopdelay 57 with two
-decks a run, and triangle 34. doc/design_notes.rst gives the breakdown.
+Every configuration ended in SIGNOFF PASS. The run took 1710 s (28.5 minutes) on 8 cores,
+within the 30 minutes that CI aims at. The converter's spec check took 1456 s and its
+planted faults 246 s, with the drawn cells' configurations running beside it. The trim
+bench (32 runs of three decks) took 60 run-minutes, droop (32 runs) 31, loopdelay 29 with
+two decks a run, and triangle 16. doc/design_notes.rst gives the breakdown.
 
 The datasheet is doc/datasheet.rst, and the production trim is doc/trim_procedure.rst.
 
