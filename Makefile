@@ -37,14 +37,15 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
 # The test command: every configuration signed off, the measurement's own tests, the open
-# items. The drawn cells' configurations run beside the converter's, one core each, and
-# their output follows its own.
+# items. The drawn cells' configurations run beside the converter's at a low priority,
+# so that they take the cores that its last runs and planted faults leave idle, and their
+# output follows its own.
 check: setup all
 	@echo "check: the converter's configuration with the drawn cells' beside it, then pytest: about 30 minutes on 8 cores"
 	@status=0; mkdir -p build/check; \
 	for config in $(CELL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  { signoff run $$config -j 1 > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	  { nice -n 10 signoff run $$config -j 3 > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
 	done; \
 	signoff run signoff/junco.toml -j $(JOBS) || status=1; \
 	wait; \
