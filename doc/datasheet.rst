@@ -146,7 +146,7 @@ Characteristics
 
 Each row is the specification's limit and the worst value over the corners typ, slow_cold,
 slow_hot and fast_hot, and over 8 mismatch samples where the row has them, from the run of
-``bash .ci/run`` on a clean clone on 2026-12-23 (commit c88869e). Extracted core means the
+``bash .ci/run`` on a clean clone on 2026-12-23 (commit 45baf82). Extracted core means the
 OTA, the reset switch and the comparators extracted from their layouts and the bias block,
 array and ladder schematic. Model means the real-number model with its parameters from
 block decks of the extracted core at the same corner.

@@ -503,7 +503,7 @@ of them threshold decks that each started from zero charge, and took 186 run-min
 Droop took 83, loopdelay 57, triangle 34 and the end benches 31. The drawn cells'
 configurations ran after the converter's.
 
-Four changes brought the CI run of 2026-12-23 at commit c88869e to 1710 s, with every
+Five changes brought the CI run of 2026-12-23 at commit 45baf82 to 1506 s, with every
 figure of the earlier run within the changes that the notes above give.
 
 * The trim bench runs one search deck, whose trims change between its three ramps, and
@@ -514,10 +514,14 @@ figure of the earlier run within the changes that the notes above give.
   run at reltol 3e-4 (Time step of the threshold and whole-converter decks).
 * The comparator sweep starts near the last threshold, and the droop hold may take 1 us
   steps (Droop hold at a 200 ns step).
-* make check runs the drawn cells' configurations beside the converter's, one core each.
+* make check runs the drawn cells' configurations beside the converter's.
+* Those run at nice 10 with three cores each, so that they take the cores that the
+  converter's last runs and planted faults leave idle. At normal priority with one core
+  each, the same benches took 1710 s at commit c88869e and 1846 s at commit 64ba038, and the
+  converter's spec check took 1456 s and 1624 s against 1265 s.
 
-The wall time of each run, summed over the runs of a bench, was as follows in the two CI
-runs.
+The wall time of each run, summed over the runs of a bench, was as follows in the CI runs
+at the two ends.
 
 .. list-table::
    :header-rows: 1
@@ -525,46 +529,46 @@ runs.
    * - bench
      - runs
      - run-minutes at 3cc71a9
-     - run-minutes at c88869e
+     - run-minutes at 45baf82
    * - trim
      - 32
      - 186
-     - 60
+     - 54
    * - droop
      - 32
      - 83
-     - 31
+     - 25
    * - loopdelay (two decks side by side)
      - 4
      - 57
-     - 29
+     - 27
    * - triangle
      - 4
      - 34
-     - 16
+     - 13
    * - end_high and end_low
      - 3
      - 31
-     - 13
+     - 12
    * - model
      - 4
      - 16
-     - 8
+     - 6.2
    * - function
      - 1
      - 9
-     - 4.3
+     - 3.0
    * - flow (two cores)
      - 1
      - 8.5
-     - 4.2
+     - 3.5
    * - logic
      - 1
      - 2.6
-     - 1.1
+     - 0.9
 
-The converter's spec check took 1456 s and its planted faults 246 s. The end benches'
-rows come last among the converter's, so their three runs start about 20 minutes in and
+The converter's spec check took 1265 s and its planted faults 231 s. The end benches'
+rows come last among the converter's, so their three runs start about 17 minutes in and
 set the end of the spec check.
 
 Tried and dropped: a threshold ramp of 2 LSB/us saved 4% of a trim run (298 s against

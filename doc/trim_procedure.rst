@@ -72,7 +72,7 @@ at each code by a static harness instead of the converter loop. It takes each th
 halfway between the comparator's rising and falling toggles on a 1 LSB/us ramp, which
 cancels the comparator's delay. The ramped production method of step 2 with the converter
 running has not been simulated. The table gives the offsets before and after trim for the
-8 mismatch samples at typ of the CI run of 2026-12-23 at commit c88869e (tt, 27 C, 1.2 V,
+8 mismatch samples at typ of the CI run of 2026-12-23 at commit 45baf82 (tt, 27 C, 1.2 V,
 schematic with the ota, reset_switch and comparator extracted). After trim the errors are at code 128.
 
 .. list-table::

@@ -51,7 +51,7 @@ The pictures are written by doc/figures/layout_png.py from the built layouts.
 ## Results
 
 Figures come from the run of `bash .ci/run` on a clean clone on 2026-12-23 (`signoff run`
-on the four configurations at commit c88869e), unless a row names another run. In every
+on the four configurations at commit 45baf82), unless a row names another run. In every
 converter run the OTA, the reset switch and the comparators are their extracted layouts,
 and the bias block, the array and the ladder are schematic with estimated wire loads
 (signoff calls such a run schematic). The worst value is over the corners typ, slow_cold,
@@ -107,11 +107,13 @@ next unit's switch by the model's SNDR (28.0 dB), a walk rule that counts closel
 steps by the controller bench (5196 failures), and a swapped pair drain in the OTA layout
 by LVS. Open items are listed in signoff/pending.
 
-Every configuration ended in SIGNOFF PASS. The run took 1710 s (28.5 minutes) on 8 cores,
-within the 30 minutes that CI aims at. The converter's spec check took 1456 s and its
-planted faults 246 s, with the drawn cells' configurations running beside it. The trim
-bench (32 runs of three decks) took 60 run-minutes, droop (32 runs) 31, loopdelay 29 with
-two decks a run, and triangle 16. doc/design_notes.rst gives the breakdown.
+Every configuration ended in SIGNOFF PASS. The run took 1506 s (25 minutes) on 8 cores,
+within the 30 minutes that CI aims at. The converter's spec check took 1265 s and its
+planted faults 231 s, with the drawn cells' configurations running beside it at a low
+priority. The trim bench (32 runs of three decks) took 54 run-minutes, droop (32 runs) 25,
+loopdelay 27 with two decks a run, and triangle 13. Two earlier runs of the same benches,
+with the cells' configurations at normal priority, took 1710 s and 1846 s.
+doc/design_notes.rst gives the breakdown.
 
 The datasheet is doc/datasheet.rst, and the production trim is doc/trim_procedure.rst.
 
