@@ -36,6 +36,12 @@ def code_drives(schedule, vdd, resistance=None):
     return drives(pins, schedule, vdd, resistance)
 
 
+def without_drives(deck, pins):
+    """The deck with the source and series resistor of each pin that the regular expression
+    pins names taken out, for a bench that drives those pins itself."""
+    return "\n".join(line for line in deck.split("\n") if not re.match(rf"[vr]({pins}) ", line))
+
+
 def flattened(path, seen=()):
     """A deck file with the project's .include lines read in, each relative to its own file.
 

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy
 
-from decks import EDGE, SimulationError, code_drives, columns, flattened, run
+from decks import EDGE, SimulationError, code_drives, columns, flattened, run, without_drives
 from junco_level.rebuild import read_samples, rebuild
 from junco_level.record import RecordError
 from loopdelay import crossing
@@ -283,7 +283,7 @@ def residue_deck():
     vdd = float(os.environ["SIGNOFF_VDD"])
     harness = flattened(ROOT / "benches" / "static_harness.sp")
     # the code drives of the harness give way to a code that steps
-    harness = "\n".join(line for line in harness.split("\n") if not re.match(r"[vr](therm|fine)\d+ ", line))
+    harness = without_drives(harness, r"therm\d+|fine\d+")
     schedule = [(0.0, 128), (ARRAY_UP, 129), (ARRAY_DOWN, 128)]
     low, high, down = 0.5 * LSB, 1.25 * LSB, -0.25 * LSB
     wave = [(0, 0), (1e-6, low), (INPUT_UP, low), (INPUT_UP + EDGE, high),

@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from decks import EDGE, SimulationError, check, code_drives, drives, flattened, run
+from decks import EDGE, SimulationError, check, code_drives, drives, flattened, run, without_drives
 
 ROOT = Path(__file__).resolve().parents[1]
 SEARCH_TEMP, SEARCH_VDD = 27, 1.2
@@ -113,8 +113,7 @@ def thresholds(name, temp, vdd, segments, refresh=False):
         ]
     harness = flattened(ROOT / "benches" / "static_harness.sp")
     # the harness's single refresh, code and trims give way to the segments' drives
-    harness = "\n".join(line for line in harness.split("\n")
-                        if not re.match(r"[vr](reset|park|therm\d+|fine\d+|trim_\w+) ", line))
+    harness = without_drives(harness, r"reset|park|therm\d+|fine\d+|trim_\w+")
     body = "\n".join([
         header(temp, vdd),
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
