@@ -28,7 +28,7 @@ build/layout/%.gds: layout/%.tcl
 
 rtl: build/controller_cosim.vvp
 
-build/controller_cosim.vvp: rtl/controller.sv rtl/controller_cosim.sv
+build/controller_cosim.vvp: rtl/controller.sv rtl/clock_gate.sv rtl/controller_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -22,7 +22,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ["tests/logic/controller_bench.sv"]
-CONTROLLER = ["rtl/controller.sv"]
+CONTROLLER = ["rtl/controller.sv", "rtl/clock_gate.sv"]
 PROCESSES = 2
 # A hang at one instant of simulated time never reaches a case's limit of simulated time,
 # so a wall-clock bound backs it up.

@@ -28,7 +28,7 @@ LSB = 0.6 / 128
 CLOCK = 125e-9
 FIRST_EDGE = 50e-9
 MODEL_FILES = ["model/array.sv", "model/residue.sv", "model/comparator.sv", "model/window.sv",
-               "model/frontend.sv", "model/model_bench.sv", "rtl/controller.sv"]
+               "model/frontend.sv", "model/model_bench.sv", "rtl/controller.sv", "rtl/clock_gate.sv"]
 
 # Whole-converter steps, each at its own quarter of a clock. rst_n rises while the supply
 # ramps, since the power-up hold keeps the analog in reset for 64 clocks and is most of the

@@ -41,16 +41,25 @@ module controller (
   localparam int WalkQuiet6 = 720;
   localparam int PowerUpQuiet = 16;
 
-  // synchronisers
-  logic up_sync, dn_sync;
+  // Three clocks. The prescaler, which ends a 1 us tick every eighth clock, and the
+  // synchronisers run on every edge. The counters of time run on the edge that ends a tick
+  // and on the edges of events. The rest of the state runs only on the edges where it can
+  // change, so that an idle input clocks 7 flops on every edge and 29 on every tick.
+  logic [2:0] prescale;
+  logic       tick_end;
+  logic       up_sync, dn_sync;
   logic [1:0] mode_sync;
+
+  assign tick_end = prescale == 3'd7;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      prescale  <= 3'd0;
       up_sync   <= 1'b0;
       dn_sync   <= 1'b0;
       mode_sync <= 2'b00;
     end else begin
+      prescale  <= prescale + 3'd1;
       up_sync   <= up;
       dn_sync   <= dn;
       mode_sync <= {mode_sync[0], mode6};
@@ -65,23 +74,45 @@ module controller (
   logic        reset_request;
   logic        holding_power_up;
   logic [6:0]  phase;
-  logic [10:0] refresh_age;
   logic        walk_armed;
   logic [4:0]  walk_run;
-  logic [11:0] since;
   logic [11:0] last_interval;
-  logic [11:0] quiet;
   logic signed [4:0] carry;
 
-  logic mode_change, room, slowed, keep_alive_near, walk_done, periodic, refresh_start;
-  logic [11:0] walk_quiet;
+  // Each time counter is the ticks ended since its clear, and its mark is the prescaler
+  // as it stood after the clearing edge, so that ticks, prescaler and mark give the time
+  // in clocks exactly. Every limit is moved by the mark and compared with the tick count
+  // and the prescaler, so that at an idle input little more than the prescaler toggles.
+  // The tick counts stop well past the point where a count of clocks would have stopped.
+  logic [9:0]  since_ticks, quiet_ticks;
+  logic [8:0]  age_ticks;
+  logic [2:0]  since_mark, quiet_mark, age_mark;
+  logic [12:0] since_now, quiet_now;
+  logic [11:0] age_now;
+
+  assign since_now = {since_ticks, prescale};
+  assign quiet_now = {quiet_ticks, prescale};
+  assign age_now   = {age_ticks, prescale};
+
+  logic mode_change, room, slowed, walk_done, periodic, refresh_start;
 
   // sample decision
   logic [7:0] top, stepped;
   logic at_top, at_bottom, up_seen, dn_seen, step_up, step_dn;
-  logic [12:0] interval;
-  logic signed [13:0] total;
   logic keep_alive, sample;
+
+  // time since the last sample against its limits, the carried remainder included
+  logic [12:0] carry_wide, keep_limit, near_limit;
+  logic keep_due, keep_alive_near, since_blank;
+
+  assign carry_wide  = {{8{carry[4]}}, carry};
+  // total >= KeepAliveClocks, where total is the interval (since + 1) and the carry
+  assign keep_limit  = 13'(KeepAliveClocks - 1) - carry_wide + 13'(since_mark);
+  assign keep_due    = since_now >= keep_limit;
+  // the refresh's lead on the keep-alive
+  assign near_limit  = 13'(KeepAliveClocks - RefreshLength - 1) - carry_wide + 13'(since_mark);
+  assign keep_alive_near = since_now >= near_limit;
+  assign since_blank = since_now == 13'(StepBlank) + 13'(since_mark);
 
   assign top       = step6 ? 8'd252 : 8'd255;
   assign at_top    = level >= top;
@@ -91,11 +122,20 @@ module controller (
   assign dn_seen   = dn_sync && !up_sync && blank == 0 && !refreshing && !refresh_start;
   assign step_up   = up_seen && !at_top;
   assign step_dn   = dn_seen && !at_bottom;
-  assign interval  = {1'b0, since} + 13'd1;
-  assign total     = $signed({1'b0, interval}) + carry;
-  assign keep_alive = !step_up && !step_dn && !refreshing && !refresh_start && total >= KeepAliveClocks;
+  assign keep_alive = !step_up && !step_dn && !refreshing && !refresh_start && keep_due;
   assign sample    = step_up || step_dn || keep_alive;
   assign stepped   = step_up ? level + (step6 ? 8'd4 : 8'd1) : level - (step6 ? 8'd4 : 8'd1);
+
+  // The clocks since the last sample, the interval and dt are only used at a sample. Their
+  // input is held still between samples so that their adders do not toggle.
+  logic [12:0] since_clocks, interval;
+  logic [11:0] since;
+  logic signed [13:0] total;
+
+  assign since_clocks = (since_now & {13{sample}}) - 13'(since_mark);
+  assign since        = since_clocks[12] ? 12'hfff : since_clocks[11:0];
+  assign interval     = {1'b0, since} + 13'd1;
+  assign total        = $signed({1'b0, interval}) + carry;
 
   // dt is the interval and the carried remainder, rounded to ticks. The remainder stays
   // within -4 to +3 clocks, so the summed dt is never half a tick from the clock count
@@ -106,17 +146,23 @@ module controller (
   assign ticks   = rounded < 0 ? 14'sd0 : rounded > 255 ? 14'sd255 : rounded;
 
   // refresh triggers
+  logic [11:0] walk_quiet;
+  logic [12:0] slow_limit;
+  logic [13:0] slow_from;
+
   assign mode_change = mode_sync[1] != step6;
   // room: the array settled after a sample and both comparators released, so the loop
   // is tracking, and the last interval leaves room before the next crossing
-  assign room   = since == 12'(StepBlank) && blank == 0 && !up_sync && !dn_sync
-                  && last_interval >= 12'(RefreshClear);
-  assign slowed = {1'b0, quiet} >= {last_interval, 1'b0} + 13'(RefreshClear);
-  assign keep_alive_near = total >= 14'(KeepAliveClocks - RefreshLength);
+  assign room   = since_blank && blank == 0 && !up_sync && !dn_sync && last_interval >= 12'(RefreshClear);
+  // slowed: the quiet time reached twice the last interval and the refresh's clearance.
+  // The count of clocks stopped at 4095, so a limit above that is never reached.
+  assign slow_limit = {last_interval, 1'b0} + 13'(RefreshClear);
+  assign slow_from  = {1'b0, slow_limit} + 14'(quiet_mark);
+  assign slowed = !slow_limit[12] && {1'b0, quiet_now} >= slow_from;
   assign walk_quiet = walk_run == 0 ? 12'(PowerUpQuiet) : step6 ? 12'(WalkQuiet6) : 12'(WalkQuiet8);
-  assign walk_done = walk_armed && !overrange && (room || quiet >= walk_quiet);
-  assign periodic  = refresh_age >= RefreshArm && room
-                     || refresh_age >= RefreshForce && slowed;
+  assign walk_done = walk_armed && !overrange && (room || quiet_now >= 13'(walk_quiet) + 13'(quiet_mark));
+  assign periodic  = age_now >= 12'(RefreshArm) + 12'(age_mark) && room
+                     || age_now >= 12'(RefreshForce) + 12'(age_mark) && slowed;
   assign refresh_start = !refreshing && (mode_change || !keep_alive_near && (walk_done || periodic));
 
   // Every array switch is driven from a flop, loaded with the decode of the code that the
@@ -130,8 +176,49 @@ module controller (
     return 16'h1 << shown[3:0];
   endfunction
 
+  // The state changes only at a sample, a refresh, a blanking or over-range, on the clock
+  // after a sample (valid falls), or where over-range is about to be set.
+  logic refresh_end, crossed, clear_quiet, overrange_next;
+  logic event_enable, count_enable, event_clk, count_clk;
+
+  assign refresh_end    = refreshing && !reset_request && phase == 7'd0;
+  assign crossed        = step_up || step_dn;
+  assign clear_quiet    = crossed || overrange || refresh_end;
+  assign overrange_next = (up_sync && at_top) || (dn_sync && at_bottom);
+  assign event_enable   = sample || refresh_start || refreshing || valid || blank != 0 || overrange
+                          || overrange_next && blank == 0;
+  assign count_enable   = tick_end || event_enable;
+
+  clock_gate event_gate (
+      .clk   (clk),
+      .enable(event_enable),
+      .gated (event_clk)
+  );
+
+  clock_gate count_gate (
+      .clk   (clk),
+      .enable(count_enable),
+      .gated (count_clk)
+  );
+
+  // time counters
+  always_ff @(posedge count_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      since_ticks <= 10'd0;
+      quiet_ticks <= 10'd0;
+      age_ticks   <= 9'd0;
+    end else begin
+      if (sample) since_ticks <= 10'd0;
+      else if (tick_end && since_ticks != 10'h3ff) since_ticks <= since_ticks + 10'd1;
+      if (clear_quiet) quiet_ticks <= 10'd0;
+      else if (tick_end && quiet_ticks != 10'h3ff) quiet_ticks <= quiet_ticks + 10'd1;
+      if (refresh_end) age_ticks <= 9'd0;
+      else if (tick_end && age_ticks != 9'h1ff) age_ticks <= age_ticks + 9'd1;
+    end
+  end
+
   // sequencer and counter
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge event_clk or negedge rst_n) begin
     if (!rst_n) begin
       level            <= 8'd128;
       step6            <= 1'b0;
@@ -144,13 +231,13 @@ module controller (
       park             <= 1'b1;
       therm            <= thermometer(8'd128);
       fine             <= one_hot(8'd128);
-      refresh_age      <= 11'd0;
       walk_armed       <= 1'b0;
       walk_run         <= 5'd0;
-      since            <= 12'd0;
       last_interval    <= 12'd0;
-      quiet            <= 12'd0;
       carry            <= 5'sd0;
+      since_mark       <= 3'd0;
+      quiet_mark       <= 3'd0;
+      age_mark         <= 3'd0;
       code             <= 8'd128;
       dt               <= 8'd0;
       valid            <= 1'b0;
@@ -159,9 +246,10 @@ module controller (
     end else begin
       valid <= 1'b0;
       if (blank != 0) blank <= blank - 3'd1;
-      if (refresh_age != 11'h7ff) refresh_age <= refresh_age + 11'd1;
-      if (since != 12'hfff) since <= since + 12'd1;
-      if (quiet != 12'hfff) quiet <= quiet + 12'd1;
+      // the prescaler after the edge that clears a time counter
+      if (sample) since_mark <= prescale + 3'd1;
+      if (clear_quiet) quiet_mark <= prescale + 3'd1;
+      if (refresh_end) age_mark <= prescale + 3'd1;
 
       // over-range, judged only outside blanking
       if (blank == 0 && !refreshing)
@@ -172,12 +260,10 @@ module controller (
         valid <= 1'b1;
         dt    <= ticks[7:0];
         carry <= 5'(total - (ticks <<< 3));
-        since <= 12'd0;
         // A keep-alive sample is no crossing, so it leaves the quiet time and the last
         // interval alone. Otherwise an idle input never counts as slowed, and its refresh
         // waits for the keep-alive, 255 us apart.
         if (step_up || step_dn) begin
-          quiet <= 12'd0;
           last_interval <= interval[12] ? 12'hfff : interval[11:0];
           level <= stepped;
           code  <= stepped;
@@ -199,10 +285,7 @@ module controller (
         end
       end
       // a run that ends in over-range is a walk too
-      if (overrange) begin
-        walk_armed <= 1'b1;
-        quiet      <= 12'd0;
-      end
+      if (overrange) walk_armed <= 1'b1;
 
       // refresh sequence
       if (refresh_start) begin
@@ -231,14 +314,12 @@ module controller (
           phase         <= 7'd0;
         end
         // the array and C_IN return half a clock after the reset switches open
-        if (!reset_request && phase == 7'd0) begin
+        if (refresh_end) begin
           park             <= 1'b0;
           therm            <= thermometer(level);
           fine             <= one_hot(level);
           refreshing       <= 1'b0;
           blank            <= 3'(ReturnBlank);
-          refresh_age      <= 11'd0;
-          quiet            <= 12'd0;
           holding_power_up <= 1'b0;
           // the power-up walk starts here
           if (holding_power_up) walk_armed <= 1'b1;
@@ -247,8 +328,9 @@ module controller (
     end
   end
 
-  // reset switches open on the falling edge
-  always_ff @(negedge clk or negedge rst_n) begin
+  // The reset switches open on the falling edge. The event clock falls after every edge
+  // that moves reset_request.
+  always_ff @(negedge event_clk or negedge rst_n) begin
     if (!rst_n) ota_rst <= 1'b1;
     else ota_rst <= reset_request;
   end
