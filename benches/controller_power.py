@@ -6,9 +6,13 @@ buffers exist. OpenROAD writes the netlist of that stage. Icarus runs it with th
 cell models at an idle input (up = dn = 0, mode6 fixed) from reset through the power-up
 hold and the walk refresh, in 8-bit and in 6-bit mode, and dumps the value changes over
 one periodic refresh interval. The RTL runs the same bench, and the two must agree on the
-edges that start the refreshes. OpenROAD then reads the typical Liberty (1.2 V, 25 C),
-the placed and clock-synthesised design with wire loads estimated from its placement, the
-flow's SDC and the dump, and reports the power of each group.
+edges that start the refreshes and on a digest of every output at every clock. The cell
+models get 0.1 ns from clock to flop output, so that the zero-time steps of the clock
+tree's buffers and gates cannot let a flop take data launched on its own edge. OpenROAD
+then reads the typical Liberty (1.2 V, 25 C), the placed and clock-synthesised design with
+wire loads estimated from its placement, the flow's SDC and the dump, and reports the
+power of each group. On this controller the estimate after CTS reads 5 to 20 percent
+above the routed design with extracted parasitics and the same dump.
 
 measure(work) returns the figures. It first empties the folders logs, objects, reports,
 results and power in work. Run as a script it prints the figures as name = number lines,
