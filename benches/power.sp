@@ -1,4 +1,4 @@
-junco-level static power, idle input after a refresh, supply and references
+junco-level analog power, idle input after a refresh, supply and references
 
 .include ../spice/junco_level.sp
 .include static_harness.sp
@@ -15,5 +15,6 @@ vinput input 0 {0.4*lsb}
 .meas tran vrefp_uw avg par('-1e6*v(refp_source)*i(vrefp_source)') from={opened+3u} to={opened+11u}
 .meas tran vrefn_uw avg par('-1e6*v(refn_source)*i(vrefn_source)') from={opened+3u} to={opened+11u}
 .meas tran vcm_uw avg par('-1e6*v(cm_source)*i(vcm_source)') from={opened+3u} to={opened+11u}
-.meas tran static_uw param='supply_uw+vrefp_uw+vrefn_uw+vcm_uw'
+.meas tran references_uw param='vrefp_uw+vrefn_uw+vcm_uw'
+.meas tran analog_uw param='supply_uw+references_uw'
 .end
