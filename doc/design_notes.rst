@@ -86,6 +86,23 @@ Reset leakage after a long walk
    open, and the controller runs a refresh after a walk of 16 or more steps one way and
    after over-range.
 
+A controller clocked on every edge at an idle input
+   Every one of the controller's 136 flops took every clock edge, and its counters of the
+   time since the last sample, the quiet time and the refresh age counted clocks. At an
+   idle input it drew 111.2 uW in 8-bit mode, 44.5 uW of it in the clock network and
+   63.0 uW in the flops, against the 20 uW of the plan's budget (benches/controller_power.py
+   on the netlist of commit 0beb249 after clock tree synthesis, typical Liberty, the
+   activity of an idle input over one periodic refresh interval). The controller now runs
+   on three clocks, two of them through the kit's clock gate (sg13g2_lgcp_1). The
+   prescaler of the 1 us tick and the four synchroniser flops take every edge. The tick
+   counts of the three times take the last clock of each tick and the clocks of events.
+   The rest of the state takes only the clocks where it can change: a sample and the
+   clock after it, a refresh, blanking and over-range. Each time keeps the prescaler as it
+   stood after its clear, so its tick count, the prescaler and that mark give the time in
+   clocks exactly and every limit falls on the same clock as before. The controller's
+   bench gives the same 29 sample records byte for byte, and the controller draws 13.9 uW
+   in 8-bit mode and 14.1 uW in 6-bit mode, 2.7 uW of it in the clock network.
+
 Model
 -----
 
@@ -119,6 +136,27 @@ Clock tree held by the fanout limit
    in clusters of 8. With the registered array drive the controller synthesises to 1104
    cells with 136 flops, and detailed routing takes 285 s of the flow's 353 s on two
    cores (``make flow``, 2026-12-23).
+
+Delay buffers on the free clock
+   With the clock gates in place, clock tree synthesis matched the latency of the few
+   flops on the free clock to the gated trees with six buf_8 delay buffers, which took
+   every edge and drew 4.4 uW. The tree is now built without insertion delay from buf_2
+   and buf_4, and the hold repair pads the few paths between the trees. In 8-bit mode the
+   controller drew 24.6 uW with gating and the flow's default clock tree, 18.0 uW without
+   the delay buffers, 15.1 uW with the small buffers, and 13.9 uW once every time limit was
+   compared with the tick count and the prescaler and the sample arithmetic was held still
+   between samples. The routed flow then gave setup slack of 9.72 and 9.89 ns and hold
+   slack of 0.343 and 0.112 ns at the slow and fast corners, with no violation.
+
+Power estimate after clock tree synthesis
+   The power bench takes the controller's netlist after clock tree synthesis, with wire
+   loads estimated from the placement, because routing takes most of the flow's time. The
+   same activity on the routed design with extracted parasitics gave 11.6 uW against
+   13.9 uW, and 105.4 uW against 111.2 uW for the controller of commit 0beb249, so the
+   estimate is the higher figure. The gate-level run gives the cell models 0.1 ns from
+   clock to flop output, because the zero-delay clock tree would otherwise let a flop take
+   data launched on its own edge, and it must agree with the RTL on every output at every
+   clock.
 
 Analog blocks
 -------------
