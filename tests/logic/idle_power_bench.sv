@@ -19,23 +19,7 @@ module idle_power_bench;
   logic        ota_rst, park, mode_sel, valid, dir, overrange;
   logic [7:0]  code, dt;
 
-  controller dut (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .mode6    (mode6),
-      .up       (up),
-      .dn       (dn),
-      .therm    (therm),
-      .fine     (fine),
-      .ota_rst  (ota_rst),
-      .park     (park),
-      .mode_sel (mode_sel),
-      .code     (code),
-      .dt       (dt),
-      .valid    (valid),
-      .dir      (dir),
-      .overrange(overrange)
-  );
+  controller dut (.*);
 
   initial begin
     #(Clock / 2);
