@@ -17,8 +17,8 @@ Xbp2 ib pbias vdds vdds sg13_lv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.6
 .param lsb=4.6875m
 Vrefp refp_s 0 {vcm+lsb}
 Vrefn refn_s 0 {vcm-lsb}
-Rrefp refp_s refp 30k
-Rrefn refn_s refn 30k
+Rrefp refp_s refp 80k
+Rrefn refn_s refn 80k
 
 * residue drive, vd = 2 (vdp + vst) around vcm, 2 kOhm per side like the amplifier output
 Vdp xp cm dc 0

@@ -5,10 +5,10 @@ csupply vdd 0 200p
 
 * references through their buffers' output resistance
 vrefp_source refp_source 0 {vrefp}
-rrefp refp_source vrefp 20
+rrefp refp_source vrefp 100
 crefp vrefp 0 100p
 vrefn_source refn_source 0 {vrefn}
-rrefn refn_source vrefn 20
+rrefn refn_source vrefn 100
 crefn vrefn 0 100p
 vcm_source cm_source 0 {vcm}
 rcm cm_source vcm 20
