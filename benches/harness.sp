@@ -7,7 +7,8 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 0.5
 csupply vdd 0 200p
 
-* references from the bench, through their buffers' output resistance
+* references from the bench, through their buffers' output resistance, vrefp and vrefn
+* at the 100 Ohm that the datasheet allows
 vrefp_source refp_source 0 {vrefp}
 rrefp refp_source vrefp 100
 crefp vrefp 0 100p

@@ -3,7 +3,8 @@ vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 0.5
 csupply vdd 0 200p
 
-* references through their buffers' output resistance
+* references through their buffers' output resistance, vrefp and vrefn at the 100 Ohm
+* that the datasheet allows
 vrefp_source refp_source 0 {vrefp}
 rrefp refp_source vrefp 100
 crefp vrefp 0 100p

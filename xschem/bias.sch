@@ -215,7 +215,7 @@ C {lab_pin.sym} 1980 780 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=R1 w=0.5u l=4.593u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1010 0 1 {name=l105 sig_type=std_logic lab=ladder1}
 C {lab_pin.sym} 0 1070 0 1 {name=l106 sig_type=std_logic lab=vrefn}
-T {ladder unit, 2.5 kOhm, so the 320 kOhm ladder draws 1.9 uA and the middle taps see 80 kOhm} -60 960 0 0 0.2 0.2 {}
+T {ladder unit, 2.5 kOhm, so the ladder draws 1.9 uA, and its middle taps (80 kOhm) add 19 ns to the comparator delay against 48 ns at 160 kOhm} -60 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 280 1040 0 0 {name=R2 w=0.5u l=4.593u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 1010 0 1 {name=l107 sig_type=std_logic lab=ladder2}
 C {lab_pin.sym} 280 1070 0 1 {name=l108 sig_type=std_logic lab=ladder1}

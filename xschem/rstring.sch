@@ -29,7 +29,7 @@ T {bodies on vss, the substrate under the string} -400 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R0 w=0.5u l=77.36u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=tap1}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=vrefn}
-T {40 kOhm (153 sq), so the 640 kOhm string draws 0.94 uA and a tap settles within 21 ns} -60 -80 0 0 0.2 0.2 {}
+T {40 kOhm (153 sq), so the 640 kOhm string draws 0.94 uA and a tap still settles to 0.25 LSB within 25 ns} -60 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 280 0 0 0 {name=R1 w=0.5u l=77.36u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 -30 0 1 {name=l3 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 280 30 0 1 {name=l4 sig_type=std_logic lab=tap1}
