@@ -255,3 +255,79 @@ phases than the benches themselves take.
      - Row controller_bench (logic bench, cases D7 at 0.05 to 1 LSB/us in both modes,
        refreshes counted, every sample within 1 us of its crossing, worst 0.81 us, and
        walk8, walk6, idle for the refresh after a walk and the keep-alive sample).
+
+Review of the finished converter
+--------------------------------
+
+The converter that met every row, with the OTA, the reset switch and the comparators
+extracted, was read against what a user integrates: the whole IP's supply, the
+references it loads, a sensor pinned at full scale and the rebuilt signal with real
+thresholds. Whole-converter cases were run beside the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - The static power row counted the analog supply and the references only. The
+       controller drew nothing in co-simulation, while its routed netlist drew 98 uW at
+       zero input activity with all 136 flops clocked on every edge, so the IP drew
+       about 220 uW at an idle input against 160 uW.
+     - blocks static_power for the IP as delivered
+     - The controller runs on three clocks, two of them through the kit's clock gate.
+       The prescaler and the synchronisers take every edge, the time counters the last
+       clock of each tick, and the rest of the state only the clocks where it can
+       change. The clock tree has no delay buffers on the free clock.
+     - Rows static_power and static_power_6b (power bench: the analog deck in each mode,
+       and the controller's netlist after clock tree synthesis with the typical Liberty
+       and the activity of a gate-level run of an idle input over one periodic refresh
+       interval). The flow rows at both corners and row controller_bench.
+   * - E2
+     - Over-range holds off every refresh, so a sensor pinned at full scale droops
+       without bound, and a steady slope defers the periodic refresh up to 314 us.
+     - no bound on the error after over-range
+     - Not yet covered. A refresh while over-range and a ceiling on the time between
+       refreshes in every case will fix it.
+     - Not yet covered. The controller's bench will run 5 ms beyond each end with a
+       drooping front end, time the return crossing and print the longest gap between
+       refreshes, and a droop row of the project's own will run over that gap.
+   * - E3
+     - The string and the window ladder drew 14.2 uA from the references, and every
+       bench fed them through 20 Ohm. The IR drop is a gain error that the trim at
+       mid-scale cannot see, and about 27 Ohm of source failed the worst 30-sample case.
+     - thin margin on threshold_error_8b
+     - A 640 kOhm string and a 320 kOhm ladder draw 2.8 uA. The datasheet states the
+       static current, the charge of each kind of step and the largest source, 100 Ohm
+       with 100 pF on each of vrefp and vrefn, and every harness drives them so.
+     - Rows threshold_error_8b, trim_step and trim_range_margin at every corner with 8
+       samples at 100 Ohm. The references deck prints the static current and the charge
+       per step. A run recorded in the design notes separates the references' part of
+       the code dependence from the capacitors'.
+   * - E4
+     - The model gives both comparators one nominal offset and trims it out, so its SNDR
+       and ENOB assume exact, equal thresholds.
+     - the model rows overstate the converter
+     - Not yet covered. The model will run with the up and down thresholds at the
+       threshold row's limit in both opposite-sign patterns.
+     - Not yet covered. Rows model_sndr and model_enob will take the worse pattern, and
+       the model will be compared with the transistors on a sine.
+   * - E5
+     - The summing-node common mode is read when ota_rst crosses vdd/2, before the
+       reset devices open and their charge lands.
+     - thin margin on the quantity that R11 guards
+     - Not yet covered. The row will be read 0.5 to 1 us after the switches open.
+     - Not yet covered. Row summing_node_common_mode, read after the opening at every
+       corner.
+   * - E6
+     - Whole-converter decks stop with a time step too small where a comparator
+       decision meets a guard breakpoint 1 ns before a falling clock edge.
+     - blocks any run that meets it
+     - Not yet covered. The cause will be found and the harness made to finish for any
+       input timing.
+     - Not yet covered. A deck of the project's own will put comparator decisions at
+       every offset from the clock edges at slow_hot.
