@@ -41,7 +41,7 @@ Xldn 0 out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u p
 Xldp vdds out vdds vdds sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
-save v(vddc) v(out) v(refp) v(refn) i(vddc)
+save v(vddc) v(out) v(refp) v(refn) i(vddc) v(xdut.gain)
 op
 let vh = v(vddc)
 let half = vh / 2
@@ -71,20 +71,23 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   alter vt2 dc = $&v2
   alter vt1 dc = $&v1
   alter vt0 dc = $&v0
-  * Sweeps each finer and narrower, so that each point costs where it counts. From the
-  * second code on, each code moves the threshold by about 0.65 mV, so the first sweep
-  * looks from 0.3 mV below to 1.2 mV above the last threshold, and the whole range only
-  * where that misses.
+  * out crosses vdd/2 where the gain stage's output crosses the level gstar at which the two
+  * inverters turn, and no trim code moves gstar. The first code finds its threshold with
+  * sweeps each finer and narrower, down to 1 uV, and takes gstar there. The gain node moves
+  * about 0.8 V/mV and is straight near the threshold, so each later code takes one sweep of
+  * 50 uV steps from 0.3 mV below to 1.2 mV above the last threshold (a code moves it by
+  * about 0.65 mV), and its crossing of gstar lands within 0.0003 mV of the 1 uV sweep's.
   set found = 0
   if $first = 0
     let lo = $prev_fine - 0.3m
     let hi = $prev_fine + 1.2m
-    dc vdp $&lo $&hi 20u
-    let out_first = v(out)[0]
-    let out_last = v(out)[length(v(out)) - 1]
-    if out_first < $vhalf
-      if out_last > $vhalf
-        meas dc middle when v(out)=$vhalf rise=1
+    dc vdp $&lo $&hi 50u
+    let gain_first = v(xdut.gain)[0]
+    let gain_last = v(xdut.gain)[length(v(xdut.gain)) - 1]
+    if gain_first < $gstar
+      if gain_last > $gstar
+        let fine = 1
+        meas dc fine when v(xdut.gain)=$gstar rise=1
         set found = 1
       end
     end
@@ -108,16 +111,21 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
       echo "no middle crossing at index $index"
       let middle = 0
     end
-  end
-  let lo = middle - 25u
-  let hi = middle + 25u
-  dc vdp $&lo $&hi 1u
-  let fine = 1
-  meas dc fine when v(out)=$vhalf rise=1
-  if fine > 0.5
-    set failed = 1
-    echo "no fine crossing at index $index"
-    let fine = 0
+    let lo = middle - 25u
+    let hi = middle + 25u
+    dc vdp $&lo $&hi 1u
+    let fine = 1
+    meas dc fine when v(out)=$vhalf rise=1
+    if fine > 0.5
+      set failed = 1
+      echo "no fine crossing at index $index"
+      let fine = 0
+    end
+    if $first = 1
+      let gain_at = 0
+      meas dc gain_at find v(xdut.gain) when v(out)=$vhalf rise=1
+      set gstar = $&gain_at
+    end
   end
   let thr = 2000 * fine
   let code = (2 * floor($index / 16) - 1) * abs(floor($index / 16) * ($index - 16) + (1 - floor($index / 16)) * (15 - $index))
@@ -150,7 +158,8 @@ alter vt1 dc = 0
 alter vt0 dc = 0
 let vset = $thr_zero / 2000
 alter vdp dc = $&vset
-tran 0.2n 700n
+* steps of up to 0.5 ns moved the delay by 0.007 ns against 0.2 ns
+tran 0.2n 700n 0 0.5n
 let tout = 1
 meas tran tout when v(out)=$vhalf rise=1
 let icmp = 1
