@@ -6,13 +6,14 @@ takes one 8-bit step. The 8-bit deck steps at eight phases too, then idles until
 periodic refresh is armed and takes one more step, whose sample starts that refresh.
 """
 
+import math
 import os
 import subprocess
 from pathlib import Path
 
 import numpy
 
-from decks import SimulationError, check, columns, flattened, run
+from decks import SimulationError, check, columns, flattened, run, without_drives
 
 ROOT = Path(__file__).resolve().parents[1]
 LSB = 0.6 / 128
@@ -32,6 +33,12 @@ MOVE_IN = 55.5e-6
 MODE_CHANGE = 57e-6
 MODE_STEP = 60e-6
 EDGE = 1e-9
+# The harness's guard, a breakpoint 1 ns before every clock edge, costs 12 time points a
+# clock even where nothing moves. The 8-bit deck idles from its last return until the
+# refresh step, where no step across a clock edge is rejected, so its guard stops there
+# (6 points a clock) and starts again ahead of the step.
+GUARD_OFF = 57e-6
+GUARD_ON = REFRESH_STEP - 2e-6
 
 
 def step_times(bits):
@@ -68,9 +75,25 @@ def single_step(bits):
     return MODE_STEP if bits == 6 else REFRESH_STEP
 
 
+def idle_guard():
+    """The clock guard of harness.sp with no corners in the 8-bit deck's idle stretch."""
+    first = FIRST_EDGE - 0.5e-9
+    corners = int((GUARD_OFF - first) / (CLOCK / 2)) + 1
+    points = " ".join(f"{first + index * CLOCK / 2:.10g} {index % 2}" for index in range(corners + 1))
+    restart = first + math.ceil((GUARD_ON - first) / CLOCK) * CLOCK
+    return [f"vclock_guard clock_guard 0 pwl({points})",
+            "rclock_guard clock_guard 0 1meg",
+            f"vclock_guard_refresh clock_guard_refresh 0 pwl(0 0 62.5n 1 125n 0) td={restart:.10g} r=0",
+            "rclock_guard_refresh clock_guard_refresh 0 1meg"]
+
+
 def deck(name, bits, end):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     harness = flattened(ROOT / "benches" / "harness.sp").replace("$ROOT", str(ROOT))
+    guard = []
+    if bits == 8:
+        harness = without_drives(harness, "clock_guard")
+        guard = idle_guard()
     wave = " ".join(f"{time:.6g} {value:.6g}" for time, value in input_wave(bits))
     return "\n".join([
         f"* junco-level loop delay, {bits}-bit mode",
@@ -80,6 +103,7 @@ def deck(name, bits, end):
         f".param ramp=2u clock_start={FIRST_EDGE} release=2.5u mode6={int(bits == 6)} mode_time={MODE_CHANGE if bits == 6 else 1}",
         ".param tu4=0 tu3=0 tu2=0 tu1=0 tu0=0 td4=0 td3=0 td2=0 td1=0 td0=0",
         harness,
+        *guard,
         f"vinput input 0 pwl({wave})",
         "binp inp_source 0 v = {vcm} + 0.5*v(input)",
         "binn inn_source 0 v = {vcm} - 0.5*v(input)",
