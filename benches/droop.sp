@@ -10,6 +10,10 @@ junco-level droop, 200 us of idle input after a refresh with the residue at the 
 .include ../spice/junco_level.sp
 .include static_harness.sp
 
+* reltol 3e-4 in place of the project's 1e-4 took a quarter less time and moved the droop by
+* 0.0001 LSB at fast_hot, where leakage sets it, and by up to 0.003 LSB at the bench's floor
+.option reltol=3e-4
+
 .param code=128 mode6=0 opened=8u lsb=4.6875m
 .param tu4=0 tu3=0 tu2=0 tu1=0 tu0=0 td4=0 td3=0 td2=0 td1=0 td0=0
 
