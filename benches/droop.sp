@@ -10,8 +10,10 @@ junco-level droop, 200 us of idle input after a refresh with the residue at the 
 .include ../spice/junco_level.sp
 .include static_harness.sp
 
-* reltol 3e-4 in place of the project's 1e-4 took a quarter less time and moved the droop by
-* 0.0001 LSB at fast_hot, where leakage sets it, and by up to 0.003 LSB at the bench's floor
+* reltol 3e-4 in place of the project's 1e-4 took a sixth to a quarter less time and moved
+* the droop by 0.0001 LSB at fast_hot, where leakage sets it, and by up to 0.003 LSB at the
+* bench's floor. A charge tolerance of 1e-13 C, as the whole-converter decks take, stopped
+* the supply ramp at slow_cold with a time step too small.
 .option reltol=3e-4
 
 .param code=128 mode6=0 opened=8u lsb=4.6875m
