@@ -3,7 +3,7 @@
 .option reltol=3e-4
 * A charge tolerance of 1e-13 C in place of 1e-14 lets the step grow where only small
 * charges move. It took a quarter to a third less time, left the triangle, function and
-* end records unchanged, and moved loop delays by 0.9 ns at most.
+* end records unchanged, and moved loop delays by 1.1 ns at most.
 .option chgtol=1e-13
 
 * supply ramp through the package
