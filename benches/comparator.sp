@@ -12,13 +12,16 @@ Xbn2 pbias iref 0 0 sg13_lv_nmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u p
 Xbp1 pbias pbias vdds vdds sg13_lv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xbp2 ib pbias vdds vdds sg13_lv_pmos w=4u l=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* window references of the 8-bit mode, one LSB either side of vcm, through the
-* ladder's output resistance at its middle taps
+* Window references of the 8-bit mode, one LSB either side of vcm, as the ladder's middle
+* taps present them: 80 kOhm to its ends in common and two 2.5 kOhm units apart. Two
+* separate 80 kOhm sources made the kick of the reference pair differential and slowed the
+* comparator by 20 ns at small overdrive, which the converter does not show.
 .param lsb=4.6875m
-Vrefp refp_s 0 {vcm+lsb}
-Vrefn refn_s 0 {vcm-lsb}
-Rrefp refp_s refp 80k
-Rrefn refn_s refn 80k
+Rladder cm ladder 78.75k
+Vrefp refp_s ladder {lsb}
+Vrefn refn_s ladder {-lsb}
+Rrefp refp_s refp 2.5k
+Rrefn refn_s refn 2.5k
 
 * residue drive, vd = 2 (vdp + vst) around vcm, 2 kOhm per side like the amplifier output
 Vdp xp cm dc 0

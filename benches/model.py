@@ -55,8 +55,10 @@ DELAY_STEP = 20e-9
 # the comparator's first stage unclipped, where the large underdrive showed no saturation
 NO_LIMIT = 1.0
 
-# passive array, one code a slot, longer where the whole array or the input moves
-SLOT, LONG_SLOT = 30e-9, 100e-9
+# Passive array, one code a slot, longer where the whole array or the input moves. A tap
+# of the 640 kOhm string settles to 0.25 LSB in up to 23 ns, and 30 ns slots read the
+# middle taps 0.2 LSB short.
+SLOT, LONG_SLOT = 80e-9, 100e-9
 ARRAY_START = 200e-9
 ARRAY_INPUT_STEP = 0.1
 
@@ -237,9 +239,10 @@ def array():
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "vrefp vrefp_pad 0 {vrefp}",
-        "rrefp vrefp_pad vrefp 20",
+        "* references through the 100 Ohm that the datasheet allows",
+        "rrefp vrefp_pad vrefp 100",
         "vrefn vrefn_pad 0 {vrefn}",
-        "rrefn vrefn_pad vrefn 20",
+        "rrefn vrefn_pad vrefn 100",
         "vvcm vcm_pad 0 {vcm}",
         "rvcm vcm_pad vcm 20",
         "* input through 1 kOhm, stepped in the last slot",
