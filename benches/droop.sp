@@ -10,11 +10,9 @@ junco-level droop, 200 us of idle input after a refresh with the residue at the 
 .include ../spice/junco_level.sp
 .include static_harness.sp
 
-* reltol 3e-4 in place of the project's 1e-4 took a sixth to a quarter less time and moved
-* the droop by 0.0001 LSB at fast_hot, where leakage sets it, and by up to 0.003 LSB at the
-* bench's floor. A charge tolerance of 1e-13 C, as the whole-converter decks take, stopped
-* the supply ramp at slow_cold with a time step too small.
-.option reltol=3e-4
+* The project's reltol of 1e-4 holds here. With 3e-4, which took a sixth to a quarter less
+* time, the supply ramp of slow_cold sample 1 stopped with a time step too small in a CI run
+* with the 640 kOhm string and the 320 kOhm ladder.
 
 .param code=128 mode6=0 opened=8u lsb=4.6875m
 .param tu4=0 tu3=0 tu2=0 tu1=0 tu0=0 td4=0 td3=0 td2=0 td1=0 td0=0

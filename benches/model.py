@@ -48,8 +48,10 @@ INPUT_UP, ARRAY_UP, INPUT_DOWN, ARRAY_DOWN = 3.5e-6, 4.2e-6, 4.9e-6, 5.6e-6
 DROOP_FROM, RESIDUE_END = 6.4e-6, 7.6e-6
 PLATEAU = 0.2e-6
 
-# comparator delay decks, underdrive and overdrive at the residue in volts
-OVERDRIVES = {"a": (5e-3, 1e-3), "b": (5e-3, 4e-3), "c": (40e-3, 2e-3)}
+# Comparator delay decks, underdrive and overdrive at the residue in volts. Deck b is the
+# loop delay's own step, from 0.5 to 1.25 LSB at the input, one LSB below the threshold at
+# the residue and half an LSB above it.
+OVERDRIVES = {"a": (5e-3, 1e-3), "b": (LSB, LSB / 2), "c": (40e-3, 2e-3)}
 DELAY_STEP = 20e-9
 
 # the comparator's first stage unclipped, where the large underdrive showed no saturation
@@ -106,6 +108,37 @@ def comparator_deck(vdd, with_delay):
     +15 and -15, and the delay from three steps through the threshold at trim -0."""
     circuit = (ROOT / "benches" / "comparator.sp").read_text().split("\n", 1)[1]
     circuit = circuit.split(".control")[0]
+    # The window references and the bias current come from the bias block itself, in place
+    # of the comparator bench's stand-ins for the ladder's taps and the mirror.
+    circuit, count = re.subn(r"(?ms)^\* Window references.*?^Rrefn [^\n]*\n", "\n".join([
+        "* window references from the bias block, the supplies through 100 Ohm as in the harnesses",
+        "vrefp_pad vrefp_pad 0 {vrefp}",
+        "rrefp vrefp_pad vrefp 100",
+        "crefp vrefp 0 100p",
+        "vrefn_pad vrefn_pad 0 {vrefn}",
+        "rrefn vrefn_pad vrefn 100",
+        "crefn vrefn 0 100p",
+        "vmode mode_sel 0 0",
+        "ibias vdds bias_iref dc 2u",
+        "vib_ota bias_ib_ota 0 0.5",
+        "xbias bias_iref vrefp vrefn mode_sel refp refn ref_dnp ref_dnn bias_ib_ota ib ib_dn vdds 0 bias",
+        "cw_refp refp 0 8f",
+        "cw_refn refn 0 8f",
+        "* the down comparator, which shares the residue and the ladder's taps in the converter",
+        "xdn inn inp ref_dnp ref_dnn 0 0 0 0 0 out_dn ib_dn vddc 0 comparator",
+        "xldn_dn 0 out_dn 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u",
+        "xldp_dn vdds out_dn vdds vdds sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u",
+        "cw_ref_dnp ref_dnp 0 8f",
+        "cw_ref_dnn ref_dnn 0 8f",
+        ".param lsb=4.6875m",
+        "",
+    ]), circuit)
+    if count != 1:
+        raise SimulationError("comparator: benches/comparator.sp has no window reference block to replace")
+    # and both comparators take their bias current from it
+    circuit, count = re.subn(r"(?m)^Xbp2 ib .*\n", "", circuit)
+    if count != 1:
+        raise SimulationError("comparator: benches/comparator.sp has no bias mirror Xbp2 to replace")
     half = vdd / 2
     lines = [circuit, ".control", "save v(out) v(refp) v(refn)", "op",
              "let ref = v(refp) - v(refn)", 'echo "cmp_ref = $&ref"']
@@ -277,7 +310,17 @@ def array():
     level = {code: -(value - middle) / scale for (code, _), value in zip(slots[:-2], settled[:-2])}
     units = [level[16 * (count + 1)] - level[16 * count] for count in range(15)]
     taps = [level[128 + tap] - level[128] for tap in range(16)]
-    return units, taps
+
+    # Each tap settles through the string's resistance at that tap. The residue deck's array
+    # step arrives at tap 1, so the model adds to each tap only what it takes beyond tap 1.
+    slot = {code: index for index, (code, _) in enumerate(slots[:-2])}
+    arrival = {}
+    for tap in range(1, 16):
+        index = slot[128 + tap]
+        arrival[tap] = first_order(time, difference, starts[index] + EDGE / 2, settled[index - 1], settled[index],
+                                   starts[index + 1])[0]
+    settles = [0.0] + [max(arrival[tap] - arrival[1], 0.0) for tap in range(1, 16)]
+    return units, taps, settles
 
 
 # front-end residue
@@ -472,7 +515,7 @@ def main():
     measured = comparator("comparator", corner_temp, corner_vdd, True)
     searched = comparator("comparator_search", SEARCH_TEMP, SEARCH_VDD, False) if searched_apart else measured
     ladder = bias()
-    units, taps = array()
+    units, taps, settles = array()
     parts = residue()
 
     offset = measured["cmp_threshold_zero"] - measured["cmp_ref"]
@@ -489,6 +532,7 @@ def main():
 
     parameters = {f"array_unit{unit}": value for unit, value in enumerate(units)}
     parameters |= {f"array_fine{tap}": value for tap, value in enumerate(taps)}
+    parameters |= {f"array_settle{tap}": value for tap, value in enumerate(settles)}
     parameters |= {f"residue_{key}": value for key, value in parts.items()}
     for side in ("up", "dn"):
         parameters |= {f"comparator_{side}_offset": offset, f"comparator_{side}_trim_step": trim_step,
@@ -558,6 +602,7 @@ def main():
     print(f"array_unit_max_lsb = {max(units) / LSB:.4f}")
     print(f"array_fine_step_min_lsb = {min(numpy.diff(taps)) / LSB:.4f}")
     print(f"array_fine_step_max_lsb = {max(numpy.diff(taps)) / LSB:.4f}")
+    print(f"array_settle_max_ns = {1e9 * max(settles):.2f}")
     print("note: loop_delay_transistor figures from the whole converter on transistors")
     for index, value in enumerate(transistor_delays):
         print(f"loop_delay_transistor_step{index}_us = {1e6 * value:.4f}")

@@ -96,6 +96,56 @@ The corners simulated are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), 
 (ss, 1.08 V, 105 C) and fast_hot (ff, 1.32 V, 105 C), with the resistor and capacitor
 corners that go with each process corner.
 
+References
+----------
+
+vrefp and vrefn load a 640 kOhm fine string and a 320 kOhm window ladder in parallel,
+which draw a static 2.8 uA out of vrefp and into vrefn. Each sample draws charge as well,
+since the array moves capacitors between the references. The thresholds of the
+characteristics below hold with vrefp and vrefn each driven through 100 Ohm or less and
+decoupled by 100 pF or more at the pins, which is how every bench drives them. A higher
+source resistance is a gain error of about 6 uV per ohm at the ends of the range, which
+the trim at mid-scale does not remove, and the threshold row was missed at 150 Ohm on the
+worst of 30 mismatch samples at fast_hot. vcm draws a few nA of leakage at 105 C and a
+little charge at each refresh, and the benches drive it through 20 Ohm with 100 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - vrefp
+     - vrefn
+     - vcm
+   * - static current, typ (corners)
+     - 2.85 uA out (2.56 to 3.11 uA)
+     - 2.85 uA in (2.57 to 3.12 uA)
+     - 3 nA or less
+   * - 8-bit step inside a thermometer unit
+     - 2 fC
+     - 4 fC
+     -
+   * - 6-bit step
+     - 15 to 17 fC
+     - 14 to 16 fC
+     -
+   * - step across a thermometer boundary
+     - 117 to 133 fC out
+     - 119 to 134 fC in
+     -
+   * - refresh
+     - 11 to 28 fC
+     - 15 to 29 fC
+     - up to 21 fC
+
+The figures come from ``signoff sim signoff/junco.toml references --corner CORNER`` at the
+four corners on 2026-12-24 at commit 2d28123 (transistors, with the OTA, reset switch and
+comparators extracted and the string and ladder schematic), with 100 Ohm on vrefp and
+vrefn. The charge of a step is the charge through the source in the 1.5 us after the step
+less that in the 1.5 us before it. At a thermometer boundary it is about twice the charge
+that the moving capacitors hold, and it leaves vrefp and enters vrefn in equal measure, so
+part of it passes through a unit's switches while they change. With one boundary crossing
+a microsecond it adds 0.12 uA to the static current.
+
 Operation
 ---------
 

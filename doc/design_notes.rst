@@ -119,6 +119,13 @@ Array deck too short at slow_cold
    or tap at a time and gives the input step a longer slot, and every unit reads 15.99 LSB
    at every corner.
 
+Array deck too short for the longer string
+   With the 640 kOhm string the array deck read each fine tap 28 ns after it moved, before
+   the middle taps had settled, and its taps came out up to 1.1 mV (0.23 LSB) short in an
+   S-shaped pattern. The model's down step then never settled inside its band and the
+   model bench stopped. The slots are now 80 ns, every tap reads within 0.01 LSB of its
+   ideal step, and the array deck feeds the references through 100 Ohm as the harnesses do.
+
 Flow
 ----
 
@@ -245,11 +252,49 @@ Thresholds that move with the code
    Both thresholds of a sample move together with the code, so the cause is a gain error
    between C_IN and the array and not the comparators. Over the 8 samples at typ the
    thresholds move by -0.8 mV on average from code 4 to code 252, and by 2.35 mV in sample
-   6, about 0.2% of full scale. The spread over samples points to cap_cmim unit mismatch
-   between C_IN and the array, since the plan's 1%/sqrt(um2) gives a ratio sigma of about
-   0.06%, or 0.7 mV from code 4 to code 252, but no run has isolated it. It now sets the
-   worst threshold error at every corner and is not reduced yet. Larger units would cut it
+   6, about 0.2% of full scale. Part of it was the references' IR drop (next note). The
+   trim bench run at typ with the references through 0, 20 and 100 Ohm, on samples 1 to 6
+   before and after the string and ladder change, separates the two parts. What stays at
+   0 Ohm is the capacitor part, C_IN against the array with its switches and wiring: +0.27
+   to +0.77 mV in samples 1 to 5 and -1.25 mV in sample 6, the same before and after the
+   change within 0.06 mV. The reference part was the same in every sample, -1.10 mV at
+   20 Ohm and -5.44 mV at 100 Ohm before the change, and is -0.22 mV and -1.11 mV after it.
+   Of the 2.35 mV of sample 6 in the CI run, 1.10 mV came from the references and 1.25 mV
+   from the capacitors. The mean capacitor part of samples 1 to 5, about +0.5 mV, suggests a
+   systematic gain error of about +400 ppm besides the mismatch, which no run without
+   mismatch has confirmed. The capacitor part is not reduced yet. Larger units would cut it
    at the cost of loop delay and reset stability.
+
+Reference current through the references' source
+   The string (16 rppd segments of 4 kOhm, 64 kOhm) and the window ladder (128 units of
+   1 kOhm) drew 14.2 uA out of vrefp and into vrefn, and every bench fed them through
+   20 Ohm. The drop lowered vrefp - vrefn by 0.57 mV, a gain error of about -940 ppm that
+   moved the thresholds by about 0.55 mV at codes 4 and 252, which the trim at code 128
+   cannot see, and each further ohm of source added 27 uV there. The segments are now
+   0.5u x 77.36u (40 kOhm, 640 kOhm in all) and the units 0.5u x 4.593u (2.5 kOhm,
+   320 kOhm), which draw 2.84 uA at typ (2.56 to 3.11 uA over the corners), so an ohm
+   moves the thresholds at the range ends by about 6 uV. The worst sample of the 30-sample
+   run at fast_hot (sample 26), run alone by the trim bench's script, gave a threshold
+   error of 2.016, 1.787, 2.092 and 2.389 mV with 0, 50, 100 and 150 Ohm on each of vrefp
+   and vrefn, so the row holds to about 135 Ohm. The datasheet allows 100 Ohm with 100 pF,
+   and every harness now feeds vrefp and vrefn through 100 Ohm. A tap of the longer string
+   settles to 0.25 LSB in up to 23 ns against 2.3 ns (cdac bench at slow_hot), and the
+   loopdelay bench at 100 Ohm gave the same worst delays at every corner as before, since
+   only the up steps, which set neither row, became 5 to 20 ns slower. The ladder carries
+   the smaller share because its middle taps feed the comparators' reference pairs. The
+   string's estimated tap wiring (3 fF a tap in spice/cdac.sp) is as before, although the
+   string is now about five times longer.
+
+Comparator bench's window references
+   The comparator bench fed each window reference through its own resistor, the ladder's
+   resistance at its middle taps. With the 320 kOhm ladder that is 80 kOhm, and two
+   separate 80 kOhm sources made the reference pair's kick differential: the comparator
+   took 142 ns against 118 ns at 5 mV of underdrive and 1 mV of overdrive. The real taps
+   lie two 2.5 kOhm units apart, so the kick is common to both. The model took its
+   comparator timing from that bench, and its loop delay missed the transistors' by 23.6%
+   at typ, one clock on one step. The bench now hangs both references off one 78.75 kOhm
+   resistor, two 2.5 kOhm units apart, and the model's loop delay is within 3.1% of the
+   transistors' at typ (``signoff sim signoff/junco.toml model --corner typ``).
 
 Slow operating point of the threshold decks
    At slow_cold the operating point of a threshold deck failed with a singular matrix in
@@ -259,6 +304,16 @@ Slow operating point of the threshold decks
    figure. With the supply at zero and the references on, the switch wells are forward
    biased, as in the droop deck. The threshold deck now starts from zero charge with the
    supply ramp (uic), and the trim bench may run for 60 minutes.
+
+Threshold decks that stopped in the supply ramp
+   With the new string and ladder, the corner deck of slow_cold sample 2 stopped with
+   'Timestep too small' at node vdd 0.345 us into the supply ramp, at 20 Ohm and at
+   100 Ohm alike, and with the references ramped with the supply the search deck of sample
+   6 stopped at 60.9 us instead. ngspice spent 7.6 s on the first 0.345 us before it
+   stopped. A breakpoint every 0.2 us through the ramp let the deck run, as did the
+   project's reltol of 1e-4 in place of 3e-4, which moved the thresholds by 0.03 mV at most
+   and took a fifth more time at slow_cold. The threshold decks now run at 1e-4. The cause
+   is not known. It looks like the stops of review finding E6, which are not covered yet.
 
 Layout
 ------

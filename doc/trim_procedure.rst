@@ -20,6 +20,8 @@ Conditions
      - 1.2 V
    * - vrefp, vrefn, vcm
      - 1.0 V, 0.4 V, 0.7 V
+   * - source of vrefp and vrefn
+     - 100 Ohm or less each, 100 pF or more at the pins
    * - clock
      - 8 MHz
    * - mode6
@@ -62,7 +64,11 @@ input-referred step over all 32 codes is 1.5 mV or less at every corner (row tri
 With the codes held from 27 C, the trimmed thresholds at the corners stay within 2.3 mV
 (row threshold_error_8b, 8 mismatch samples in CI, and 30 samples at fast_hot and
 slow_cold in the mismatch run that the design notes record). The thresholds of one part
-move by up to 0.6 mV between codes 4 and 252, which step 6 takes in.
+move together by up to 2.4 mV between codes 4 and 252, which step 6 takes in. In the run
+that the design notes record (typ, samples 1 to 6, references through 0, 20 and 100 Ohm)
+the capacitors, C_IN against the array, gave -1.25 to +0.77 mV of it, and the references'
+source 1.11 mV at 100 Ohm, about 6 uV an ohm. A source above 100 Ohm therefore moves the
+thresholds at the range ends, which the trim at mid-scale does not see.
 
 Simulated trim
 --------------

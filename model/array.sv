@@ -5,11 +5,13 @@ module array #(
 ) (
     input  logic [14:0] therm,
     input  logic [15:0] fine,
-    output real         level
+    output real         level,
+    output real         settle
 );
 
   real  unit_step [0:14];
   real  tap_level [0:15];
+  real  tap_settle [0:15];
   real  middle, given;
   event ready;
 
@@ -19,8 +21,11 @@ module array #(
       unit_step[i] = $value$plusargs($sformatf("array_unit%0d=%%f", i), given) ? given : 16 * Lsb;
     for (int j = 0; j < 16; j++)
       tap_level[j] = $value$plusargs($sformatf("array_fine%0d=%%f", j), given) ? given : j * Lsb;
+    for (int j = 0; j < 16; j++)
+      tap_settle[j] = $value$plusargs($sformatf("array_settle%0d=%%f", j), given) ? given : 0.0;
     for (int i = 0; i < 15; i++) $display("parameter array_unit%0d = %g", i, unit_step[i]);
     for (int j = 0; j < 16; j++) $display("parameter array_fine%0d = %g", j, tap_level[j]);
+    for (int j = 0; j < 16; j++) $display("parameter array_settle%0d = %g", j, tap_settle[j]);
 
     // mid-scale, eight units and tap 0, is zero
     middle = tap_level[0];
@@ -29,12 +34,19 @@ module array #(
   end
 
   // Each unit adds its own step and the fine cap the level of its tap, so a unit or tap
-  // that is off moves every code that uses it.
+  // that is off moves every code that uses it. A tap also settles through the string's
+  // resistance there, which the level reaches settle seconds late.
   always @(therm or fine or ready) begin
-    real sum;
+    real sum, late;
     sum = -middle;
+    late = 0.0;
     for (int i = 0; i < 15; i++) if (therm[i]) sum += unit_step[i];
-    for (int j = 0; j < 16; j++) if (fine[j]) sum += tap_level[j];
+    for (int j = 0; j < 16; j++)
+      if (fine[j]) begin
+        sum += tap_level[j];
+        late = tap_settle[j];
+      end
+    settle = late;
     level = sum;
   end
 

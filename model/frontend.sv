@@ -14,19 +14,21 @@ module frontend (
     output logic        dn
 );
 
-  real vin, level, difference;
+  real vin, level, settle, difference;
 
   assign vin = vinp - vinn;
 
   array levels (
-      .therm(therm),
-      .fine (fine),
-      .level(level)
+      .therm (therm),
+      .fine  (fine),
+      .level (level),
+      .settle(settle)
   );
 
   residue amplifier (
       .vin    (vin),
       .level  (level),
+      .settle (settle),
       .ota_rst(ota_rst),
       .park   (park),
       .value  (difference)

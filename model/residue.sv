@@ -15,6 +15,7 @@ module residue #(
 ) (
     input  real  vin,
     input  real  level,
+    input  real  settle,
     input  logic ota_rst,
     input  logic park,
     output real  value
@@ -53,7 +54,7 @@ module residue #(
 
   always @(vin) input_late <= #(delay_input * 1e9) vin;
   always @(park) park_late <= #(delay_input * 1e9) park;
-  always @(level) level_late <= #(delay_array * 1e9) level;
+  always @(level) level_late <= #((delay_array + settle) * 1e9) level;
 
   // Updates come every step for a while after anything that moves the residue fast, and
   // otherwise with each input change and at least every idle step, which keeps a slow
