@@ -146,6 +146,45 @@ that the moving capacitors hold, and it leaves vrefp and enters vrefn in equal m
 part of it passes through a unit's switches while they change. With one boundary crossing
 a microsecond it adds 0.12 uA to the static current.
 
+Power
+-----
+
+Static power is the power that the supply and the references deliver to the IP at an idle
+input, with the controller clocked at 8 MHz. The table gives it by part at typ from the
+power bench of the run of ``bash .ci/run`` on 2026-12-24 at commit f421cec.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - 8-bit mode
+     - 6-bit mode
+   * - analog supply, iref included
+     - 113.3 uW
+     - 111.8 uW
+   * - references, vrefp, vrefn and vcm
+     - 1.7 uW
+     - 1.7 uW
+   * - controller
+     - 13.9 uW
+     - 14.1 uW
+   * - whole IP
+     - 128.9 uW
+     - 127.5 uW
+
+The analog parts are averaged over 8 us of idle input after a refresh, in a transient of
+the front end on transistors. The controller's part comes from its netlist after clock
+tree synthesis in the stock flow, with wire loads estimated from the placement, the kit's
+typical Liberty (1.2 V, 25 C) and OpenROAD's report_power. Its switching activity comes
+from a gate-level logic run of an idle input over one periodic refresh interval (200.6 us,
+which holds one refresh and one keep-alive sample), which must agree with the RTL on every
+output at every clock. With the same activity the routed netlist with extracted
+parasitics gave 11.6 uW in 8-bit mode, below the 13.9 uW of the netlist after clock tree
+synthesis. The controller runs three clocks from the clk pin, two of them through the
+kit's clock gate, so at an idle input only the tick prescaler and the synchronisers take
+every edge, the time counters take one edge a tick, and the rest of the state takes an
+edge only at a sample or a refresh. Of its power, 2.7 uW is in the clock network.
+
 Operation
 ---------
 
@@ -196,7 +235,7 @@ Characteristics
 
 Each row is the specification's limit and the worst value over the corners typ, slow_cold,
 slow_hot and fast_hot, and over 8 mismatch samples where the row has them, from the run of
-``bash .ci/run`` on a clean clone on 2026-12-23 (commit 45baf82). Extracted core means the
+``bash .ci/run`` on a clean clone on 2026-12-24 (commit f421cec). Extracted core means the
 OTA, the reset switch and the comparators extracted from their layouts and the bias block,
 array and ladder schematic. Model means the real-number model with its parameters from
 block decks of the extracted core at the same corner.
@@ -221,7 +260,7 @@ block decks of the extracted core at the same corner.
      - extracted core
    * - window threshold error after trim, 8-bit mode
      - 2.3 mV or less
-     - 1.92 mV
+     - 1.95 mV
      - fast_hot, sample 6
      - extracted core
    * - trim step, input-referred
@@ -246,28 +285,33 @@ block decks of the extracted core at the same corner.
      - extracted core
    * - droop over 200 us of idle input
      - 0.25 LSB or less
-     - 0.0624 LSB
+     - 0.0625 LSB
      - fast_hot, sample 2
      - extracted core
-   * - static power, idle input
+   * - static power of the whole IP, idle input, 8-bit mode
      - 160 uW or less
-     - 121.8 uW
+     - 128.9 uW
      - typ
-     - extracted core
+     - extracted core and controller netlist
+   * - same, 6-bit mode
+     - 160 uW or less
+     - 127.5 uW
+     - typ
+     - extracted core and controller netlist
    * - SNDR, -1 dBFS 100 Hz sine, 8-bit mode
      - 44 dB or more
-     - 61.9 dB
-     - slow_hot
+     - 61.0 dB
+     - typ
      - model
    * - ENOB, same sine (stretch)
      - 8 bits or more
-     - 10.0 bits
-     - slow_hot
+     - 9.84 bits
+     - typ
      - model
-   * - model loop delay against the transistors'
+   * - model loop delay against the transistors' (missed)
      - 15 % or less
-     - 0.98 %
-     - fast_hot
+     - 21.8 %
+     - slow_hot
      - model and extracted core
    * - function from power-up, code error
      - 1 LSB or less
@@ -291,12 +335,12 @@ block decks of the extracted core at the same corner.
      - logic, Icarus
    * - controller setup slack at 8 MHz, 5% derate
      - 0 ns or more
-     - 9.70 ns
+     - 9.72 ns
      - slow, 1.08 V, 125 C
      - routed netlist
    * - controller hold slack, 5% derate
      - 0 ns or more
-     - 0.129 ns
+     - 0.112 ns
      - fast, 1.32 V, -40 C
      - routed netlist
    * - controller route violations
@@ -306,8 +350,15 @@ block decks of the extracted core at the same corner.
      - routed netlist
 
 Thirty mismatch samples at fast_hot and slow_cold, outside CI, gave a worst threshold
-error after trim of 2.09 mV and a worst droop of 0.112 LSB, both at fast_hot. The design
-notes record those runs.
+error after trim of 2.09 mV and a worst droop of 0.112 LSB, both at fast_hot, before the
+string and ladder took less current. The worst of those samples (fast_hot sample 26) gave
+2.09 mV again with the present string and ladder and 100 Ohm on the references. The
+design notes record those runs.
+
+The model's loop delay missed the transistors' by 21.8% at slow_hot, where at one clock
+phase of the model bench the model's comparator decides about 5 ns before the
+transistors' and takes the earlier clock edge. The other steps there, and every step at
+the other corners, agree within 1.5%. The row stands in the list of open items.
 
 Noise
 -----
@@ -367,9 +418,10 @@ quantisation because the rebuild interpolates between crossings.
 
 Energy per sample against input activity at typ in 8-bit mode, supply and references, the
 controller left out, from ``signoff sim benches/figures.toml activity --corner typ`` on
-2026-12-23 (transistors, with the ota, reset switch and comparators extracted). The idle
-power is 122.4 uW, and a sample adds a few pJ, within the wander of the idle power in that
-run, so the energy per sample is the static power over the rate of samples.
+2026-12-23 (transistors, with the ota, reset switch and comparators extracted), before the
+string and ladder took less current. The idle power is 122.4 uW, and a sample adds a few
+pJ, within the wander of the idle power in that run, so the energy per sample is the static
+power over the rate of samples. The curve has not been run again since.
 
 .. list-table::
    :header-rows: 1

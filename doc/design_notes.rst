@@ -126,6 +126,30 @@ Array deck too short for the longer string
    model bench stopped. The slots are now 80 ns, every tap reads within 0.01 LSB of its
    ideal step, and the array deck feeds the references through 100 Ohm as the harnesses do.
 
+Model loop delay early at slow_hot
+   With the 640 kOhm string and the 320 kOhm ladder, the model's loop delay at slow_hot
+   missed the transistors' by 23.8% on one step of the model bench in the CI run of
+   2026-12-24 (commit e43b2f3), against 0.98% at worst before. The transistors' up steps had
+   become 5 to 20 ns slower, and at the step half a clock after an edge the transistors'
+   up comparator decided after the next edge while the model's decided before it, so the
+   two delays differed by a clock. Three attempts were made, each run with ``signoff sim
+   signoff/junco.toml model`` at typ and slow_hot.
+
+   * The array deck's 80 ns slots and the comparator bench's references as the ladder's
+     middle taps present them (the notes above): typ 3.1%, slow_hot 23.8%.
+   * Each fine tap reaching the residue late by its own settling beyond that of tap 1, as
+     the array deck measures it (up to 12.7 ns at slow_hot): typ 1.3%, slow_hot 21.8%. The
+     other three steps at slow_hot came within 8 ns of the transistors'.
+   * The comparator characterised with its references and bias current from the bias block
+     itself, with the down comparator on the same residue and taps, and with its middle
+     delay deck at the loop delay's own step (one LSB under and half an LSB over at the
+     residue): slow_hot unchanged at 21.8%.
+
+   Before the decision the model's residue follows the transistors' within 0.03 mV, and
+   6 ns more comparator delay in the model puts that step on the transistors' edge, so the
+   model's comparator decides about 5 ns early in the converter at slow_hot. The cause is
+   not found, and the row stands in signoff/pending.
+
 Flow
 ----
 
@@ -670,3 +694,55 @@ toggles and not the ramp set each deck's time. A clock that falls 0.3 ns before 
 rising edge, in place of the guard source, and a guard with one corner a period, both
 gave time reversal errors in the loopdelay decks at typ, since falling clock edges need
 the guard as much as rising ones.
+
+CPU time
+^^^^^^^^
+
+The CI run at commit 0beb249 took 212 CPU-minutes, about 110 minutes on two cores, against
+the 120 minutes that CI has. .ci/run now prints its wall and CPU time, the CPU time of
+every process it waited for. The CPU of each bench was measured with ``signoff sim``
+under ``/usr/bin/time`` at typ on samples 1 and 2, and each change was timed against the
+deck before it on the same header and netlist, side by side, since one figure on the shared
+machine wandered by about 20%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - CPU a run, before and after
+     - figures before and after
+   * - comparator bench: the first code is found by three DC sweeps as before, and every
+       later code by one 50 uV sweep read at the gain stage's output, whose crossing of
+       the inverters' switching level no trim code moves
+     - 19 to 31 s, 8 to 15 s
+     - thresholds of all 32 codes within 0.0002 mV, trim step within 0.0001 mV, delay
+       within 0.007 ns (typ, slow_cold and fast_hot, samples 1 and 2)
+   * - loopdelay: the 8-bit deck's clock guard stops through its 111 us idle stretch
+     - 14696 against 19758 time points
+     - delays within 0.17 ns, settled_at_park_lsb within 0.0004 (typ, slow_cold)
+   * - whole-converter harness at a charge tolerance of 1e-13 C
+     - a quarter to a third less
+     - triangle, function and end records identical at every corner that CI runs them,
+       loop delays within 1.1 ns (fast_hot)
+   * - droop at reltol 3e-4
+     - a sixth to a quarter less
+     - reverted, since slow_cold sample 1 then stopped in the supply ramp
+
+Each bench's CPU in CI at typ, before the changes, was: trim 46.8 minutes (32 runs),
+loopdelay 27.0 (4), droop 24.5 (32), triangle 14.6 (4), model 13.0 (8 with its planted
+fault), comparator 12.1 (32), end_high and end_low 13.5 (3), function 2.7, logic 3.8 and
+flow about 7. Tried and dropped: a comparator in a DC feedback loop, one operating point
+a code (18 s a run, since Newton lost the high-gain loop at every code); a comparator
+sweep of 100 uV steps (thresholds moved by 0.0007 mV); a 62.5 ns step limit in the
+8-bit loop-delay deck (the refresh step's delay moved by 1.5 ns); a droop hold of up to
+2 us steps (the worst sample moved from 0.0624 to 0.0682 LSB); trtol, vntol and bypass
+options (no change in iterations or time points); reltol 5e-4 and 1e-3 in the threshold
+decks (thresholds moved by up to 0.09 and 0.26 mV); a core utilisation of 20% in the flow
+(five detailed-routing passes in place of four).
+
+The CI run of 2026-12-24 on a clean clone at commit f421cec took 1164 s of wall time and
+127 CPU-minutes on 8 cores, with the threshold and droop decks at reltol 1e-4 and the
+whole-IP power bench (about 1.7 CPU-minutes, most of it the controller's flow to clock
+tree synthesis). An earlier run that day at commit e43b2f3, with the droop deck at 3e-4,
+took 1118 s and 121 CPU-minutes. At 127 CPU-minutes CI needs a little over an hour on two
+cores.

@@ -78,8 +78,9 @@ at each code by a static harness instead of the converter loop. It takes each th
 halfway between the comparator's rising and falling toggles on a 1 LSB/us ramp, which
 cancels the comparator's delay. The ramped production method of step 2 with the converter
 running has not been simulated. The table gives the offsets before and after trim for the
-8 mismatch samples at typ of the CI run of 2026-12-23 at commit 45baf82 (tt, 27 C, 1.2 V,
-schematic with the ota, reset_switch and comparator extracted). After trim the errors are at code 128.
+8 mismatch samples at typ of the CI run of 2026-12-24 at commit f421cec (tt, 27 C, 1.2 V,
+schematic with the ota, reset_switch and comparator extracted, vrefp and vrefn through
+100 Ohm). After trim the errors are at code 128.
 
 .. list-table::
    :header-rows: 1
@@ -93,73 +94,73 @@ schematic with the ota, reset_switch and comparator extracted). After trim the e
      - down error after (mV)
      - worst after, codes 4 to 252 (mV)
    * - 1
-     - 0.44
-     - 0.42
+     - 0.45
+     - 0.43
      - +1
      - -1
      - -0.20
-     - -0.20
-     - 0.59
+     - -0.19
+     - 0.60
    * - 2
-     - -1.54
-     - -1.64
+     - -1.51
+     - -1.67
      - -2
      - +3
-     - -0.31
-     - 0.26
-     - 0.71
+     - -0.29
+     - 0.23
+     - 0.67
    * - 3
-     - 0.19
+     - 0.20
      - -0.65
      - 0
      - +1
-     - 0.19
+     - 0.20
      - -0.01
-     - 0.52
+     - 0.53
    * - 4
-     - 0.18
+     - 0.19
      - -0.92
      - 0
      - +1
-     - 0.18
-     - -0.28
-     - 0.57
+     - 0.19
+     - -0.27
+     - 0.56
    * - 5
      - -0.75
      - -1.21
      - -1
      - +2
-     - -0.17
-     - 0.09
-     - 0.65
+     - -0.15
+     - 0.07
+     - 0.63
    * - 6
-     - 0.67
-     - 0.16
+     - 0.66
+     - 0.18
      - +1
      - 0
-     - 0.03
+     - 0.01
      - 0.17
-     - 1.52
+     - 1.54
    * - 7
      - -2.29
      - -1.56
      - -4
      - +3
      - 0.11
-     - 0.32
-     - 0.51
+     - 0.31
+     - 0.53
    * - 8
-     - 0.34
-     - 0.19
+     - 0.33
+     - 0.20
      - +1
      - 0
-     - -0.30
-     - 0.22
+     - -0.31
+     - 0.20
      - 0.95
 
-Before trim the offsets span -2.29 to +0.67 mV. After trim they lie within 0.32 mV at code
+Before trim the offsets span -2.29 to +0.66 mV. After trim they lie within 0.31 mV at code
 128, about half the trim step of 0.63 to 0.67 mV. The worst error over codes 4, 128 and
-252 is 1.52 mV (sample 6, down threshold at code 4), where the code dependence adds to
-the trim's quantisation. Every sample's smaller range exceeds its offset by 6.72 mV or more.
+252 is 1.54 mV (sample 6 at code 4), where the code dependence adds to the trim's
+quantisation. Every sample's smaller range exceeds its offset by 6.75 mV or more.
 A positive code moves the up threshold down and the down threshold up, since the down
 comparator sees the residue inverted.

@@ -50,70 +50,80 @@ The pictures are written by doc/figures/layout_png.py from the built layouts.
 
 ## Results
 
-Figures come from the run of `bash .ci/run` on a clean clone on 2026-12-23 (`signoff run`
-on the four configurations at commit 45baf82), unless a row names another run. In every
+Figures come from the run of `bash .ci/run` on a clean clone on 2026-12-24 (`signoff run`
+on the four configurations at commit f421cec), unless a row names another run. In every
 converter run the OTA, the reset switch and the comparators are their extracted layouts,
 and the bias block, the array and the ladder are schematic with estimated wire loads
-(signoff calls such a run schematic). The worst value is over the corners typ, slow_cold,
-slow_hot and fast_hot, and over 8 mismatch samples where the row has them. In the view
-column, extracted core means those three cells extracted and the rest schematic, and model
-means the real-number model with its parameters from block decks of the extracted core at
-the same corner.
+(signoff calls such a run schematic). vrefp and vrefn come through 100 Ohm each, the
+largest source that the datasheet allows. The worst value is over the corners typ,
+slow_cold, slow_hot and fast_hot, and over 8 mismatch samples where the row has them. In
+the view column, extracted core means those three cells extracted and the rest schematic,
+model means the real-number model with its parameters from block decks of the extracted
+core at the same corner, and controller netlist means the controller after clock tree
+synthesis with the kit's typical Liberty and the activity of an idle logic run.
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
 | loop delay, 8-bit mode, eight clock phases | 1 us or less | 0.651 us | slow_hot | extracted core | met |
-| window threshold error after trim, 8-bit mode | 2.3 mV or less | 1.92 mV | fast_hot, sample 6 | extracted core | met |
+| window threshold error after trim, 8-bit mode | 2.3 mV or less | 1.95 mV | fast_hot, sample 6 | extracted core | met |
 | trim step, input-referred | 1.5 mV or less | 0.773 mV | slow_cold, sample 4 | extracted core | met |
 | trim range less untrimmed offset | 0 mV or more | 5.71 mV | fast_hot, sample 7 | extracted core | met |
 | triangle, missed and extra crossings | 0 | 0 | every corner | extracted core | met |
 | triangle, delta-t error | 1 period or less | 0.75 | every corner | extracted core | met |
-| droop over 200 us, 8 samples at typ | 0.25 LSB or less | 0.0208 LSB | typ, sample 4 | extracted core | met |
-| droop over 200 us, 8 samples at the other corners | 0.25 LSB or less | 0.0624 LSB | fast_hot, sample 2 | extracted core | met |
-| droop over 200 us, 30 samples | 0.25 LSB or less | 0.112 LSB | fast_hot, sample 10 | extracted core | met, 30-sample run |
-| static power | 160 uW or less | 121.8 uW | typ | extracted core | met |
-| model SNDR, -1 dBFS 100 Hz, 8-bit mode | 44 dB or more | 61.9 dB | slow_hot | model | met |
-| model loop delay against the transistors' | 15 % or less | 0.98 % | fast_hot | model and extracted core | met |
+| droop over 200 us, 8 samples at typ | 0.25 LSB or less | 0.0210 LSB | typ, sample 4 | extracted core | met |
+| droop over 200 us, 8 samples at the other corners | 0.25 LSB or less | 0.0625 LSB | fast_hot, sample 2 | extracted core | met |
+| droop over 200 us, 30 samples | 0.25 LSB or less | 0.112 LSB | fast_hot, sample 10 | extracted core | met, 30-sample run before the string change |
+| static power of the whole IP, 8-bit mode | 160 uW or less | 128.9 uW | typ | extracted core and controller netlist | met |
+| static power of the whole IP, 6-bit mode | 160 uW or less | 127.5 uW | typ | extracted core and controller netlist | met |
+| model SNDR, -1 dBFS 100 Hz, 8-bit mode | 44 dB or more | 61.0 dB | typ | model | met |
+| model loop delay against the transistors' | 15 % or less | 21.8 % | slow_hot | model and extracted core | missed, open |
 | function from power-up, code error | 1 LSB or less | 0 | typ | extracted core | met |
 | function, missed and extra crossings | 0 | 0 | typ | extracted core | met |
 | OTA phase margin, reset and tracking | 60 deg or more | 71.4 deg | fast_hot | extracted OTA and switch | met |
 | CMFB phase margin | 45 deg or more | 66.9 deg | fast_hot | extracted OTA and switch | met |
 | controller bench, failures | 0 | 0 | 29 cases | logic, Icarus | met |
 | controller reset, unknown outputs | 0 | 0 | | logic, Icarus | met |
-| flow setup and hold slack, slow corner | 0 ns or more | 9.70 and 0.373 ns | 1.08 V, 125 C | routed netlist | met |
-| flow setup and hold slack, fast corner | 0 ns or more | 9.88 and 0.129 ns | 1.32 V, -40 C | routed netlist | met |
+| flow setup and hold slack, slow corner | 0 ns or more | 9.72 and 0.343 ns | 1.08 V, 125 C | routed netlist | met |
+| flow setup and hold slack, fast corner | 0 ns or more | 9.89 and 0.112 ns | 1.32 V, -40 C | routed netlist | met |
 | flow route violations | 0 | 0 | | routed netlist | met |
 | OTA alone, tracking phase margin | 60 deg or more | 86.7 deg | fast_hot | extracted | met |
 | reset switch alone, droop | 0.25 LSB or less | 0.127 LSB | fast_hot, sample 7 | extracted | met |
 | comparator alone, trim step | 1.5 mV or less | 0.773 mV | slow_cold, sample 4 | extracted | met |
 | loop delay, 6-bit mode (stretch) | 0.5 us or less | 0.566 us | slow_hot | extracted core | missed |
-| model ENOB (stretch) | 8 bits or more | 10.0 bits | slow_hot | model | met |
+| model ENOB (stretch) | 8 bits or more | 9.84 bits | typ | model | met |
 
 The rows of the OTA, reset switch and comparator alone come from their own configurations
 in the same run. The 30-sample droop row comes from `signoff sim signoff/junco.toml droop
---corner fast_hot,slow_cold --samples 30`, and the 30-sample trim runs from `make
-mismatch30`, both recorded in doc/design_notes.rst.
+--corner fast_hot,slow_cold --samples 30` and the 30-sample trim runs from `make
+mismatch30`, both on the design before the string and ladder change and recorded in
+doc/design_notes.rst. The model rows still take exact, equal thresholds, as the open items
+say.
+
+At an idle input the IP draws 128.9 uW at typ in 8-bit mode: 113.3 uW from the analog
+supply, 1.7 uW from the references and 13.9 uW in the controller, whose flops are clocked
+only where their state can change. The string and the window ladder draw 2.8 uA from the
+references. doc/datasheet.rst gives power by part and mode, and the reference current as
+static current and as charge per step.
 
 The project's own rows hold findings of the design review in the same run: the residue
-changes sign at code 149 for +100 mV (typ), the summing-node common mode is within 4.61 mV
+changes sign at code 149 for +100 mV (typ), the summing-node common mode is within 5.02 mV
 of vcm when the reset switches first open (fast_hot), a sample that starts the periodic
 refresh is settled within 0.079 LSB when the array parks (fast_hot), the summed dt of the
 triangle record stays within 0.875 tick of the time between its samples (every corner),
 the function record holds one refresh at an idle input of +302 mV (typ), and idle inputs
 of -0.5 V and near full scale give no missed or extra crossing through the refresh after
 the power-up walk (slow_cold, and fast_hot near full scale). The four planted faults are
-caught: a DAC unit of the wrong width by the mapping row, a thermometer unit wired to the
-next unit's switch by the model's SNDR (28.0 dB), a walk rule that counts closely spaced
-steps by the controller bench (5196 failures), and a swapped pair drain in the OTA layout
-by LVS. Open items are listed in signoff/pending.
+caught: a DAC unit of the wrong width by the mapping row (code 147), a thermometer unit
+wired to the next unit's switch by the model's SNDR (27.9 dB), a walk rule that counts
+closely spaced steps by the controller bench (5196 failures), and a swapped pair drain in
+the OTA layout by LVS. Open items are listed in signoff/pending.
 
-Every configuration ended in SIGNOFF PASS. The run took 1506 s (25 minutes) on 8 cores,
-within the 30 minutes that CI aims at. The converter's spec check took 1265 s and its
-planted faults 231 s, with the drawn cells' configurations running beside it at a low
-priority. The trim bench (32 runs of three decks) took 54 run-minutes, droop (32 runs) 25,
-loopdelay 27 with two decks a run, and triangle 13. Two earlier runs of the same benches,
-with the cells' configurations at normal priority, took 1710 s and 1846 s.
-doc/design_notes.rst gives the breakdown.
+The drawn cells' configurations ended in SIGNOFF PASS, and the converter's in SIGNOFF
+OPEN, with the model's loop-delay agreement at slow_hot as its one open row. The run took
+1164 s of wall time and 127 CPU-minutes on 8 cores, which `.ci/run` prints at its end, so
+it needs a little over an hour on two cores within CI's two hours. The converter's spec
+check took 952 s and its planted faults 207 s, with the drawn cells' configurations
+running beside it at a low priority. doc/design_notes.rst gives the breakdown by bench.
 
 The datasheet is doc/datasheet.rst, and the production trim is doc/trim_procedure.rst.
 
@@ -151,7 +161,7 @@ sign-off.
 | pin | direction | function |
 |---|---|---|
 | vinp, vinn | analog in | differential input, common mode 0.7 V |
-| vrefp, vrefn, vcm | analog in | references of 1.0 V, 0.4 V and 0.7 V |
+| vrefp, vrefn, vcm | analog in | references of 1.0 V, 0.4 V and 0.7 V, vrefp and vrefn each through 100 Ohm or less with 100 pF |
 | iref | analog in | 2 uA bias current, sunk by the IP |
 | clk | in | 8 MHz clock |
 | rst_n | in | reset, active low |
@@ -179,6 +189,10 @@ python/tests/ and their inputs in tests/cases/. model/ holds the real-number Sys
 model of the front end, one module a block, and benches/model.py takes its parameters from
 block decks at the corner, times a short transistor deck against it and runs it with the
 controller RTL on the SNDR sine. tests/logic/ holds the controller's self-checking bench in
-Icarus, which benches/logic.py runs case by case. flow/run.py takes the controller through
+Icarus, which benches/logic.py runs case by case. benches/power.py adds the analog decks of
+both modes to the controller's idle power from benches/controller_power.py, which takes the
+controller through the stock flow to clock tree synthesis, runs its netlist in Icarus at an
+idle input over one periodic refresh interval and reads OpenROAD's report_power.
+benches/references.sp prints the reference current and the charge of each kind of step. flow/run.py takes the controller through
 the stock OpenROAD flow (`make flow`) and times it at the slow and fast corners. The
 datasheet, the trim procedure, the design notes and the design review are in doc/.
