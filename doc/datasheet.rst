@@ -178,9 +178,9 @@ tree synthesis in the stock flow, with wire loads estimated from the placement, 
 typical Liberty (1.2 V, 25 C) and OpenROAD's report_power. Its switching activity comes
 from a gate-level logic run of an idle input over one periodic refresh interval (200.6 us,
 which holds one refresh and one keep-alive sample), which must agree with the RTL on every
-output at every clock. With the same activity the routed netlist with extracted
-parasitics gave 11.6 uW in 8-bit mode, below the 13.9 uW of the netlist after clock tree
-synthesis. The controller runs three clocks from the clk pin, two of them through the
+output at every clock. In a run of the whole flow outside CI on 2026-12-23, the routed
+netlist with extracted parasitics gave 11.6 uW in 8-bit mode with the same activity, below
+the 13.9 uW of the netlist after clock tree synthesis. The controller runs three clocks from the clk pin, two of them through the
 kit's clock gate, so at an idle input only the tick prescaler and the synchronisers take
 every edge, the time counters take one edge a tick, and the rest of the state takes an
 edge only at a sample or a refresh. Of its power, 2.7 uW is in the clock network.

@@ -181,8 +181,9 @@ Delay buffers on the free clock
 
 Power estimate after clock tree synthesis
    The power bench takes the controller's netlist after clock tree synthesis, with wire
-   loads estimated from the placement, because routing takes most of the flow's time. The
-   same activity on the routed design with extracted parasitics gave 11.6 uW against
+   loads estimated from the placement, because routing takes most of the flow's time. In a
+   run of the whole flow outside CI, the same activity on the routed design with extracted
+   parasitics gave 11.6 uW against
    13.9 uW, and 105.4 uW against 111.2 uW for the controller of commit 0beb249, so the
    estimate is the higher figure. The gate-level run gives the cell models 0.1 ns from
    clock to flop output, because the zero-delay clock tree would otherwise let a flop take

@@ -1,10 +1,8 @@
 `timescale 1ns / 1ps
 
-// Gate-level run of the controller at an idle input (up = dn = 0, mode6 fixed by +mode6)
-// from reset through the power-up hold and the walk refresh. The value changes of the
-// netlist are dumped to +vcd over one periodic refresh interval, from just after the edge
-// that starts one periodic refresh to just after the edge that starts the next, so that
-// the window holds one refresh start and whole clock periods.
+// The dump spans one periodic refresh interval, from just after the edge that starts one
+// periodic refresh to just after the edge that starts the next, so that it holds one
+// refresh start and whole clock periods.
 module idle_power_bench;
 
   localparam real Clock = 125.0;
