@@ -111,7 +111,7 @@ def comparator_deck(vdd, with_delay):
     # The window references and the bias current come from the bias block itself, in place
     # of the comparator bench's stand-ins for the ladder's taps and the mirror.
     circuit, count = re.subn(r"(?ms)^\* Window references.*?^Rrefn [^\n]*\n", "\n".join([
-        "* window references from the bias block, the supplies through 100 Ohm as in the harnesses",
+        "* window references from the bias block, vrefp and vrefn through 100 Ohm as in the harnesses",
         "vrefp_pad vrefp_pad 0 {vrefp}",
         "rrefp vrefp_pad vrefp 100",
         "crefp vrefp 0 100p",
