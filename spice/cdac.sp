@@ -43,21 +43,24 @@ xfbn7 sumn outn cap_cmim w=5.72u l=5.72u
 * estimated wire loads
 cw_sump sump vss 30f
 cw_sumn sumn vss 30f
-cw_tap1 tap1 vss 3f
-cw_tap2 tap2 vss 3f
-cw_tap3 tap3 vss 3f
-cw_tap4 tap4 vss 3f
-cw_tap5 tap5 vss 3f
-cw_tap6 tap6 vss 3f
-cw_tap7 tap7 vss 3f
-cw_tap8 tap8 vss 3f
-cw_tap9 tap9 vss 3f
-cw_tap10 tap10 vss 3f
-cw_tap11 tap11 vss 3f
-cw_tap12 tap12 vss 3f
-cw_tap13 tap13 vss 3f
-cw_tap14 tap14 vss 3f
-cw_tap15 tap15 vss 3f
+* The segments stand side by side with the fine switches in a row below them, so a
+* tap from a segment's far end runs about 100 um of Metal2 (about 0.1 fF/um with its
+* neighbours). Every tap takes that longest route.
+cw_tap1 tap1 vss 10f
+cw_tap2 tap2 vss 10f
+cw_tap3 tap3 vss 10f
+cw_tap4 tap4 vss 10f
+cw_tap5 tap5 vss 10f
+cw_tap6 tap6 vss 10f
+cw_tap7 tap7 vss 10f
+cw_tap8 tap8 vss 10f
+cw_tap9 tap9 vss 10f
+cw_tap10 tap10 vss 10f
+cw_tap11 tap11 vss 10f
+cw_tap12 tap12 vss 10f
+cw_tap13 tap13 vss 10f
+cw_tap14 tap14 vss 10f
+cw_tap15 tap15 vss 10f
 cw_vrefp vrefp vss 60f
 cw_vrefn vrefn vss 60f
 cw_vcm vcm vss 20f
