@@ -23,8 +23,10 @@ binn inn_source 0 v = vcm - 0.5*v(input)
 * valid is high for one clock with each sample
 avalid [valid] [valid_level] drive
 
-* power drawn from the supply and the three references, in W
-bpower power 0 v = -(v(supply)*i(vsupply) + v(refp_source)*i(vrefp_source) + v(refn_source)*i(vrefn_source) + v(cm_source)*i(vcm_source))
+* power drawn from the supply and the three references, in W, a reference that sinks
+* current at zero as in the power bench
+bpower power 0 v = -v(supply)*i(vsupply) + max(0, -v(refp_source)*i(vrefp_source))
++ + max(0, -v(refn_source)*i(vrefn_source)) + max(0, -v(cm_source)*i(vcm_source))
 
 .save v(power) v(valid_level)
 .tran 20n {fast_end+hold+0.5u}
