@@ -417,11 +417,12 @@ quantisation because the rebuild interpolates between crossings.
 .. image:: figures/model_spectrum.png
 
 Energy per sample against input activity at typ in 8-bit mode, supply and references, the
-controller left out, from ``signoff sim benches/figures.toml activity --corner typ`` on
-2026-12-23 (transistors, with the ota, reset switch and comparators extracted), before the
-string and ladder took less current. The idle power is 122.4 uW, and a sample adds a few
-pJ, within the wander of the idle power in that run, so the energy per sample is the static
-power over the rate of samples. The curve has not been run again since.
+controller left out, from ``signoff sim benches/figures.toml activity --corner typ --out
+build/figures/side`` on 2026-12-24 at commit eae6967 (transistors, with the ota, reset switch and
+comparators extracted, the 640 kOhm string and 320 kOhm ladder, and a reference that sinks
+current counted at zero). The idle power is 116.8 uW, and a sample adds 4 to 15 pJ over
+the idle power of its segment, so the energy per sample is the static power over the rate of
+samples.
 
 .. list-table::
    :header-rows: 1
@@ -431,16 +432,16 @@ power over the rate of samples. The curve has not been run again since.
      - energy per sample
    * - idle
      - 0
-     - static 122.4 uW
+     - static 116.8 uW
    * - 0.1 LSB/us
      - 0.093
-     - 1330 pJ
+     - 1270 pJ
    * - 0.3 LSB/us
      - 0.27
-     - 461 pJ
+     - 440 pJ
    * - 1 LSB/us
      - 0.84
-     - 149 pJ
+     - 143 pJ
 
 .. image:: figures/activity.png
 
