@@ -8,9 +8,12 @@ sequence took 261 s with it against about 10 s with the ideal front end, and the
 that they test depends only on the clock edges at which the comparators assert.
 
 Cases run in two processes. Each prints its failed checks and one result line, and writes
-every sample with the crossing it took to CASE.samples in the work folder. The figures are
-failures, the failed checks over all cases, and reset_unknown_outputs, the output bits
-unknown at any read after the first reset in the reset case.
+every sample with the crossing it took to CASE.samples in the work folder. The eight release
+cases play one input with rst_n rising at eight offsets across one clock period and also
+write every change of the outputs to CASE.trace. Their samples and traces must match those
+of the first, line for line, and each line that differs counts as a failure. The figures
+are failures, the failed checks over all cases with those lines, and reset_unknown_outputs,
+the output bits unknown at any read after the first reset in the reset case.
 """
 
 import os
@@ -27,6 +30,7 @@ PROCESSES = 2
 # A hang at one instant of simulated time never reaches a case's limit of simulated time,
 # so a wall-clock bound backs it up.
 HANG_SECONDS = 1200
+RELEASES = [f"release{eighth}" for eighth in range(8)]
 FIGURES = ("checks", "failures", "samples", "crossings", "matched", "missed", "keep_alives", "refreshes",
            "periodic", "longest_refresh_gap_us", "delay_us", "late_us", "dt_error_ticks",
            "summed_dt_error_ticks", "exempt", "exempt_delay_us", "exempt_dt_error_ticks", "collided",
@@ -54,6 +58,8 @@ def cases():
         ("idle", "model", ["+case=idle"], 1500, 1),
         ("reset", "model", ["+case=reset"], 500, 1),
     ]
+    for eighth in range(8):
+        table.append((f"release{eighth}", "model", ["+case=release", f"+eighth={eighth}"], 500, 1))
     return table
 
 
@@ -87,6 +93,8 @@ def simulate(work, images, case):
     name, front, plusargs, limit, _ = case
     log = work / f"{name}.log"
     command = ["vvp", "-n", str(images[front]), *plusargs, f"+limit_us={limit}", f"+record={work / name}.samples"]
+    if name in RELEASES:
+        command.append(f"+trace={work / name}.trace")
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=HANG_SECONDS)
     except subprocess.TimeoutExpired:
@@ -115,6 +123,32 @@ def simulate(work, images, case):
             + sum(int(line.split(": ")[-1].split()[0]) for line in fails if " more failures " in line):
         return name, front, None, fails, f"failure count does not match the failed checks, see {log}"
     return name, front, figures, fails, None
+
+
+def release_differences(work):
+    """Lines of the release cases' samples and traces that differ from the first case's,
+    the comment lines left out, and a line on each case that differs."""
+    total, notes = 0, []
+    for suffix in ("samples", "trace"):
+        records = {}
+        for name in RELEASES:
+            path = work / f"{name}.{suffix}"
+            if not path.is_file():
+                raise RuntimeError(f"no {path}")
+            records[name] = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+            if len(records[name]) < 10:
+                raise RuntimeError(f"{path} holds {len(records[name])} lines, too few to compare")
+        first = records[RELEASES[0]]
+        for name in RELEASES[1:]:
+            other = records[name]
+            differing = [index for index, (a, b) in enumerate(zip(first, other)) if a != b]
+            count = len(differing) + abs(len(first) - len(other))
+            total += count
+            if count:
+                at = differing[0] if differing else min(len(first), len(other))
+                notes.append(f"fail {name} release: {count} lines of its {suffix} differ from {RELEASES[0]}'s, "
+                             f"the first at line {at + 1}")
+    return total, notes
 
 
 def main():
@@ -158,6 +192,15 @@ def main():
         details += fails[:5]
         if len(fails) > 5:
             details.append(f"fail {name}: {len(fails) - 5} more lines in {work / name}.log")
+    try:
+        different, notes = release_differences(work)
+    except RuntimeError as error:
+        errors.append(f"release: {error}")
+    else:
+        failures += different
+        details += notes
+        print(f"release: {len(RELEASES)} offsets across one clock period, {different} lines of samples and "
+              f"output traces differ from {RELEASES[0]}'s")
     for line in details:
         print(line)
     print(f"logic: {len(table)} cases on {PROCESSES} processes in {time.monotonic() - began:.0f} s, "

@@ -41,10 +41,23 @@ module controller (
   localparam int WalkQuiet6 = 720;
   localparam int PowerUpQuiet = 16;
 
+  // Reset is asserted at once and released on the second clock edge after rst_n rises,
+  // so that every flop, those on the gated clocks included, leaves reset on one edge. Both
+  // gates are open while reset is held, since the controller resets into a refresh.
+  logic [1:0] release_stages;
+  logic       released;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) release_stages <= 2'b00;
+    else release_stages <= {release_stages[0], 1'b1};
+  end
+
+  assign released = release_stages[1];
+
   // Three clocks. The prescaler, which ends a 1 us tick every eighth clock, and the
   // synchronisers run on every edge. The counters of time run on the edge that ends a tick
   // and on the edges of events. The rest of the state runs only on the edges where it can
-  // change, so that an idle input clocks 7 flops on every edge and 29 on every tick.
+  // change, so that an idle input clocks 9 flops on every edge and 29 on every tick.
   logic [2:0] prescale;
   logic       tick_end;
   logic       up_sync, dn_sync;
@@ -52,8 +65,8 @@ module controller (
 
   assign tick_end = prescale == 3'd7;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge released) begin
+    if (!released) begin
       prescale  <= 3'd0;
       up_sync   <= 1'b0;
       dn_sync   <= 1'b0;
@@ -202,8 +215,8 @@ module controller (
   );
 
   // time counters
-  always_ff @(posedge count_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge count_clk or negedge released) begin
+    if (!released) begin
       since_ticks <= 10'd0;
       quiet_ticks <= 10'd0;
       age_ticks   <= 9'd0;
@@ -218,8 +231,8 @@ module controller (
   end
 
   // sequencer and counter
-  always_ff @(posedge event_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge event_clk or negedge released) begin
+    if (!released) begin
       level            <= 8'd128;
       step6            <= 1'b0;
       mode_sel         <= 1'b0;
@@ -330,8 +343,8 @@ module controller (
 
   // The reset switches open on the falling edge. The event clock falls after every edge
   // that moves reset_request.
-  always_ff @(negedge event_clk or negedge rst_n) begin
-    if (!rst_n) ota_rst <= 1'b1;
+  always_ff @(negedge event_clk or negedge released) begin
+    if (!released) ota_rst <= 1'b1;
     else ota_rst <= reset_request;
   end
 

@@ -274,6 +274,30 @@ task automatic case_idle();
   finish(1000.0 * Tick);
 endtask
 
+// The same input with rst_n rising at one of eight offsets across one clock period, the
+// first in the instant of the edge at 2.4375 us: a walk up of 22 steps and its refresh, a
+// ramp down across 20 levels at 0.5 LSB/us from 50 us, then an idle input through the
+// periodic refresh and a keep-alive sample. Every run must give the same outputs at the
+// same edges, which benches/logic.py compares.
+task automatic case_release(input int eighth);
+  real t;
+  release_time = FirstEdge + 19 * Clock + eighth * Clock / 8;
+  open_trace();
+  point(0.0, level(150) + 0.5 * Lsb);
+  walk(release_time, 8);
+  t = 50.0 * Tick;
+  point(t, level(150) + 0.5 * Lsb);
+  t += 42.0 * Tick;
+  point(t, level(130) - 0.5 * Lsb);
+  track(t - 42.0 * Tick, t);
+  gap_checked = 1'b1;
+  least_samples = 43;
+  least_keep_alives = 1;
+  least_periodic = 1;
+  power_up(1'b0);
+  finish(370.0 * Tick);
+endtask
+
 // Reset held from time zero with the clock running and the inputs driven, then a second
 // reset during a walk with the mode pin changing under it. Every output bit is read one
 // nanosecond after each clock edge and after each reset edge, to the end of the run.
@@ -326,6 +350,9 @@ task automatic run_case(input string name);
   if (name == "D2_fraction") begin
     if (!$value$plusargs("fraction=%d", number)) $fatal(1, "D2_fraction needs +fraction");
     case_name = $sformatf("D2_fraction%0d", number);
+  end else if (name == "release") begin
+    if (!$value$plusargs("eighth=%d", number) || number < 0 || number > 7) $fatal(1, "release needs +eighth from 0 to 7");
+    case_name = $sformatf("release%0d", number);
   end else if (name == "D7_slope") begin
     if (!$value$plusargs("bits=%d", number) || !$value$plusargs("slope=%f", value))
       $fatal(1, "D7_slope needs +bits and +slope");
@@ -346,5 +373,6 @@ task automatic run_case(input string name);
   else if (name == "walk6") case_walk(6);
   else if (name == "idle") case_idle();
   else if (name == "reset") case_reset();
+  else if (name == "release") case_release(number);
   else $fatal(1, "unknown case %s", name);
 endtask

@@ -10,6 +10,9 @@ module controller_bench;
   localparam real FirstEdge = 62.5;
   localparam real Tick = 1000.0;
   localparam real Release = 2500.0;
+  // Park falls on the 66th clock edge after the first edge that follows the rise of rst_n:
+  // two edges for the reset synchroniser and 64 of power-up hold.
+  localparam real PowerUpHold = 66 * Clock;
   localparam real Grid = 20.0;
   localparam real Edge = 1.0;
   localparam real DelayLimit = 1000.0;
@@ -201,7 +204,7 @@ module controller_bench;
 
   localparam int PowerUp = 0, ModeChange = 1, AfterSample = 2, Other = 3;
 
-  real  edge_time = 0.0;
+  real  edge_time = 0.0, release_time = Release, rise_time = 0.0;
   bit   released = 1'b0, verbose = 1'b0;
   logic park_was = 1'b1, mode_was = 1'b0, overrange_was = 1'b0;
   int   shown_expected = 128;
@@ -209,6 +212,12 @@ module controller_bench;
   initial verbose = $test$plusargs("verbose");
 
   always @(posedge clk) edge_time = $realtime;
+  always @(posedge rst_n) rise_time = $realtime;
+
+  // A rise of rst_n in the instant of a clock edge comes after that edge.
+  function automatic real first_edge_after(input real when);
+    return FirstEdge + ($floor((when - FirstEdge) / Clock) + 1.0) * Clock;
+  endfunction
 
   function automatic logic [52:0] outputs();
     return {therm, fine, ota_rst, park, mode_sel, code, dt, valid, dir, overrange};
@@ -271,6 +280,11 @@ module controller_bench;
         else r_kind.push_back(Other);
       end
       if (!park && park_was) begin
+        if (power_hold)
+          if (!holds(magnitude(edge_time - first_edge_after(rise_time) - PowerUpHold) < 1.0))
+            fail("power_up_hold", edge_time,
+                 $sformatf("park fell %.3f clocks after the first edge after rst_n rose at %.4f us",
+                           (edge_time - first_edge_after(rise_time)) / Clock, rise_time / Tick));
         r_end.push_back(edge_time);
         power_hold = 1'b0;
       end
@@ -304,12 +318,13 @@ module controller_bench;
           fail("overrange", when, $sformatf("overrange is %b, expected %b", value, or_value[i]));
   endtask
 
-  // power-up, with the clock running and the inputs driven from time zero
+  // power-up, with the clock running and the inputs driven from time zero; a release in
+  // the instant of a clock edge comes after the flops have taken that edge
   task automatic power_up(input logic six);
     mode6 = six;
-    #(Release - $realtime) rst_n = 1'b1;
+    #(release_time - $realtime) rst_n <= 1'b1;
     released = 1'b1;
-    r_start.push_back(Release);
+    r_start.push_back(release_time);
     r_kind.push_back(PowerUp);
     park_was = 1'b1;
     mode_was = mode_sel;
@@ -493,7 +508,7 @@ module controller_bench;
           fail("keep_alive_due", s_time[i], $sformatf("no sample for %.3f us", gap / Tick));
       end
       if (s_code[i] == held) begin
-        gap = i > 0 ? s_time[i] - s_time[i - 1] : s_time[i] - Release;
+        gap = i > 0 ? s_time[i] - s_time[i - 1] : s_time[i] - release_time;
         keep_alives++;
         if (!holds(s_dt[i] == 255 && gap >= KeepAliveGap - 4 * Clock && gap <= KeepAliveGap + 4 * Clock))
           fail("keep_alive", s_time[i],
@@ -693,6 +708,29 @@ module controller_bench;
     end
   endtask
 
+  // every change of the outputs, read 1 ns after each clock edge
+  int          trace_file = 0;
+  logic [52:0] traced;
+
+  task automatic open_trace();
+    string trace_name;
+    if (!$value$plusargs("trace=%s", trace_name)) $fatal(1, "case %s needs +trace", case_name);
+    trace_file = $fopen(trace_name, "w");
+    if (trace_file == 0) $fatal(1, "cannot write %s", trace_name);
+    $fdisplay(trace_file, "# %s: time_us, then therm fine ota_rst park mode_sel code dt valid dir overrange",
+              case_name);
+  endtask
+
+  always @(clk)
+    if (trace_file != 0) begin
+      #1.0;
+      if (outputs() !== traced) $fdisplay(trace_file, "%.4f %b", $realtime / Tick, outputs());
+      traced = outputs();
+    end
+
+  // what a case must hold to test what it is for
+  int least_samples = 0, least_keep_alives = 0, least_periodic = 0;
+
   // summary of a case
   task automatic finish(input real end_time);
     int  periodic;
@@ -707,6 +745,9 @@ module controller_bench;
     periodic = 0;
     for (int r = 1; r < r_start.size(); r++)
       if (r - 1 < r_end.size() && r_start[r] - r_end[r - 1] >= RefreshArm - Clock && r_kind[r] != ModeChange) periodic++;
+    if (!holds(s_time.size() >= least_samples && keep_alives >= least_keep_alives && periodic >= least_periodic))
+      fail("content", end_time, $sformatf("%0d samples, %0d keep-alive and %0d periodic refreshes", s_time.size(),
+                                          keep_alives, periodic));
     case_report(periodic, -1);
   endtask
 
@@ -727,6 +768,7 @@ module controller_bench;
              worst_dt_error, worst_sum_error, exempt, exempt_delay / Tick, exempt_dt_error, collided,
              covered_clocks, unknown_bits, $realtime / Tick);
     if (record_file != 0) $fclose(record_file);
+    if (trace_file != 0) $fclose(trace_file);
     $finish;
   endtask
 
