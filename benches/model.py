@@ -31,14 +31,15 @@ MODEL_FILES = ["model/array.sv", "model/residue.sv", "model/comparator.sv", "mod
                "model/frontend.sv", "model/model_bench.sv", "rtl/controller.sv", "rtl/clock_gate.sv"]
 
 # Whole-converter steps, each at its own quarter of a clock. rst_n rises while the supply
-# ramps, since the power-up hold keeps the analog in reset for 64 clocks and is most of the
-# deck's time. The first sample after power-up would start the walk refresh once the loop
-# settles, and a refresh costs as much as a step to simulate. A move of two LSB, taken as
-# two samples in a row, comes first instead, and each later sample follows the last within
-# 15 clocks, so that no refresh starts before the deck ends.
+# ramps, since the reset synchroniser and the power-up hold keep the analog in reset for
+# 66 clocks from the first edge after the release, and that is most of the deck's time.
+# The first sample after power-up would start the walk refresh once the loop settles, and a
+# refresh costs as much as a step to simulate. A move of two LSB, taken as two samples in a
+# row, comes first instead, two clocks after park falls, and each later sample follows the
+# last within 15 clocks, so that no refresh starts before the deck ends.
 RAMP, RELEASE = 0.3e-6, 0.1e-6
-MOVE_CLOCK = 67
-STEPS = ((77, "up"), (84, "down"), (93, "up"), (100, "down"))
+MOVE_CLOCK = 69
+STEPS = ((79, "up"), (86, "down"), (95, "up"), (102, "down"))
 SETTLE = 0.8e-6
 RETURN_LEAD = 0.25e-6
 
