@@ -31,7 +31,8 @@ Pins
      - 8 MHz clock
    * - rst_n
      - in
-     - reset, active low
+     - reset, active low, asserted asynchronously, released through a two-flop
+       synchroniser on clk, at any time relative to clk
    * - mode6
      - in
      - 6-bit mode when high
@@ -215,13 +216,26 @@ also start once the input has been quiet for twice its last interval. At an idle
 therefore comes every 200 us. On a steadily moving input it waits for such a gap: the
 controller's bench saw gaps of up to 314 us on an 8-bit ramp of 1 LSB/us.
 
-Power-up
---------
+Reset and power-up
+------------------
 
-After rst_n rises, ota_rst and park stay asserted for 64 clocks while the OTA and its
-common-mode loop settle. The code then starts at 128 and walks to the input one step per
-loop delay, about 64 us to full scale in 8-bit mode, with ordinary samples of true dt. A
-refresh follows the walk.
+rst_n is asserted asynchronously. As soon as it falls, with or without a clock, every flop
+of the controller takes its reset value: ota_rst and park high, the array at mid-scale,
+code 128, dt 0, and valid, dir, overrange and mode_sel low. The outputs hold these values
+while rst_n stays low.
+
+The release is synchronised to clk by two flops, so rst_n may rise at any time relative to
+clk, and every flop of the controller, those on the gated clocks included, leaves reset on
+the same edge. The controller starts on the third rising edge of clk after rst_n rises.
+ota_rst and park then stay asserted for 64 clocks while the OTA and its common-mode loop
+settle. park falls on the 67th rising edge after rst_n rises, 66 to 67 clock periods after
+the rise, and ota_rst on the falling edge half a clock before. Until then code, dt, valid,
+dir and overrange hold their reset values, and mode_sel takes the level of mode6. A rise
+of rst_n within the setup and hold window of a clock edge is taken on that edge or on the
+next, so that everything after it may come one clock later.
+
+The code then starts at 128 and walks to the input one step per loop delay, about 64 us to
+full scale in 8-bit mode, with ordinary samples of true dt. A refresh follows the walk.
 
 Trim
 ----

@@ -103,6 +103,28 @@ A controller clocked on every edge at an idle input
    bench gives the same 29 sample records byte for byte, and the controller draws 13.9 uW
    in 8-bit mode and 14.1 uW in 6-bit mode, 2.7 uW of it in the clock network.
 
+A reset release that could split the controller across an edge
+   rst_n reached every flop of the controller directly as its asynchronous reset. The gated
+   clocks reach their flops about 0.7 ns after clk reaches the flops on the free clock
+   (routed netlist, slow corner), so a rise of rst_n between the two arrivals let the gated
+   state leave reset a clock before the prescaler and the synchronisers, and the datasheet
+   gave no rule for the release. The flow timed rst_n as an input arriving 0 to 25 ns after
+   the edge, a rule that no user had been given. rst_n now clears two flops on clk, which
+   release every other flop on the second edge after rst_n rises, and assertion is still
+   immediate. Both clock gates are open while reset is held, since the controller resets
+   into a refresh, so the first edge after the release reaches every flop, and the power-up
+   hold and every later time come two clocks later than before. rst_n is now an
+   asynchronous input in the flow's constraints, and the synchronised reset is timed from
+   clk to every flop at both corners: recovery slack 62.3 ns at worst, at the flop of
+   ota_rst on the falling edge, and removal slack 0.175 ns at the fast corner (flow run
+   ``signoff sim signoff/junco.toml flow`` on commit d2d0527). The controller's bench
+   releases rst_n at eight offsets across one clock period, the first in the instant of an
+   edge, and finds the same samples and output changes in all eight, with park falling 66
+   clocks after the first edge after each release (logic bench on commit d2d0527). In the
+   zero-delay RTL the controller before the change also gave eight equal records, apart
+   from its two clocks less of hold, so the bench guards the release but cannot show the
+   split, which needs the netlist's clock skew.
+
 Model
 -----
 
@@ -112,6 +134,14 @@ A refresh among the loop-delay steps
    timed steps. The deck now moves the input by 2 LSB first, taken as two samples, and then
    times four steps at four quarter-clock phases 7 to 9 clocks apart, so that no refresh
    starts before it ends. The bench fails if one does.
+
+Steps timed from the old release
+   With the reset synchroniser park falls two clocks later, on clock 67 of the model
+   bench's transistor deck, the edge on which the deck first moved the input, and the
+   bench stopped with 'the array is still parked at the first move' (``signoff sim
+   signoff/junco.toml model`` at typ on commit d2d0527). The move and the four timed steps
+   now come two clocks later, at clocks 69 and 79 to 102, in the same relation to the
+   release and to the clock as before.
 
 Array deck too short at slow_cold
    With 30 ns slots the input step of the array deck had not settled at slow_cold, and a
