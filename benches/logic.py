@@ -147,7 +147,7 @@ def release_differences(work):
             if count:
                 at = differing[0] if differing else min(len(first), len(other))
                 notes.append(f"fail {name} release: {count} lines of its {suffix} differ from {RELEASES[0]}'s, "
-                             f"the first at line {at + 1}")
+                             f"the first at record {at + 1}")
     return total, notes
 
 
