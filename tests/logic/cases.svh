@@ -351,7 +351,8 @@ task automatic run_case(input string name);
     if (!$value$plusargs("fraction=%d", number)) $fatal(1, "D2_fraction needs +fraction");
     case_name = $sformatf("D2_fraction%0d", number);
   end else if (name == "release") begin
-    if (!$value$plusargs("eighth=%d", number) || number < 0 || number > 7) $fatal(1, "release needs +eighth from 0 to 7");
+    if (!$value$plusargs("eighth=%d", number) || number < 0 || number > 7)
+      $fatal(1, "release needs +eighth from 0 to 7");
     case_name = $sformatf("release%0d", number);
   end else if (name == "D7_slope") begin
     if (!$value$plusargs("bits=%d", number) || !$value$plusargs("slope=%f", value))
