@@ -120,10 +120,14 @@ A reset release that could split the controller across an edge
    ``signoff sim signoff/junco.toml flow`` on commit d2d0527). The controller's bench
    releases rst_n at eight offsets across one clock period, the first in the instant of an
    edge, and finds the same samples and output changes in all eight, with park falling 66
-   clocks after the first edge after each release (logic bench on commit d2d0527). In the
-   zero-delay RTL the controller before the change also gave eight equal records, apart
-   from its two clocks less of hold, so the bench guards the release but cannot show the
-   split, which needs the netlist's clock skew.
+   clocks after the first edge after each release (``signoff sim signoff/junco.toml logic``
+   on commit b089380). In the zero-delay RTL the controller before the change also gave
+   eight equal records, apart from its two clocks less of hold, so the bench guards the
+   release but cannot show the split, which needs the netlist's clock skew. The two flops
+   take every edge and draw 0.50 uW each at an idle input, and the controller draws 14.7 uW
+   in 8-bit mode and 14.9 uW in 6-bit mode against 13.9 and 14.1 uW in the CI run at commit
+   f421cec (power bench at typ on commit d2d0527, and report_power by instance on its
+   netlist for the two flops).
 
 Model
 -----
