@@ -341,8 +341,11 @@ Reference current through the references' source
    loopdelay bench at 100 Ohm gave the same worst delays at every corner as before, since
    only the up steps, which set neither row, became 5 to 20 ns slower. The ladder carries
    the smaller share because its middle taps feed the comparators' reference pairs. The
-   string's estimated tap wiring (3 fF a tap in spice/cdac.sp) is as before, although the
-   string is now about five times longer.
+   string's estimated tap wiring in spice/cdac.sp was left at 3 fF a tap, although the string
+   became about five times longer. It is now 10 fF a tap, the longest route in a string of
+   77 um segments side by side with the fine switches in a row below them (about 100 um of
+   Metal2 at about 0.1 fF/um with its neighbours). The runs of 2026-12-24 from commit
+   10abc59 on carry it.
 
 Comparator bench's window references
    The comparator bench fed each window reference through its own resistor, the ladder's
@@ -608,42 +611,49 @@ Mismatch runs outside CI
 ------------------------
 
 ``make mismatch30`` runs trim and droop with 30 mismatch samples at fast_hot and slow_cold.
-Its droop half was run on 2026-12-23 as ``signoff sim signoff/junco.toml droop --corner
-fast_hot,slow_cold --samples 30`` with the three cells extracted. Every one of the 60
-samples met the row. The worst was 0.112 LSB at fast_hot (sample 10) and 0.014 LSB at
-slow_cold (sample 8), against 0.017 to 0.75 LSB at fast_hot for the circuit before the
-reset switch change.
+It was run on 2026-12-24 at commit 10abc59, on the 640 kOhm string and the 320 kOhm ladder
+with 100 Ohm on vrefp and vrefn, as ``signoff sim signoff/junco.toml trim droop --corner
+fast_hot,slow_cold --samples 30 -j 3`` (the OTA, reset switch and comparators extracted,
+the rest schematic), in 53 minutes and 156 CPU-minutes beside other runs.
 
-Its trim half was run on 2026-12-23 as ``signoff sim signoff/junco.toml trim --corner
-fast_hot,slow_cold --samples 30 -j 6 --out build/mismatch30`` with the three cells
-extracted, in 22 minutes. Every one of the 60 runs met the three trim rows.
+Every one of the 60 droop samples met the row. The worst was 0.114 LSB at fast_hot
+(sample 26) and 0.017 LSB at slow_cold (sample 27). The run of 2026-12-23 on the 64 kOhm
+string and 128 kOhm ladder gave 0.112 LSB (fast_hot sample 10), which now reads 0.101 LSB.
+
+59 of the 60 trim runs met the three trim rows. The corner deck of fast_hot sample 18
+stopped with 'Timestep too small' at node vdd 44.85 us into the deck, on the ramp at
+code 252, so that sample has no figure. Its search deck had finished (untrimmed offsets
+-0.26 and -1.88 mV, trim codes 0 and +3). The stop is of the kind that review finding
+E6 describes, whose cause is not found yet, and it stands in signoff/pending with that
+finding. The table gives the worst of the runs that finished, with the run of 2026-12-23
+in brackets.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - limit
-     - fast_hot, worst of 30
+     - fast_hot, worst of 29
      - slow_cold, worst of 30
    * - threshold error after trim (mV)
      - 2.3 or less
-     - 2.09 (sample 26)
-     - 1.50 (sample 17)
+     - 2.10 (sample 26) [2.09]
+     - 1.49 (sample 26) [1.50]
    * - trim step, input-referred (mV)
      - 1.5 or less
-     - 0.643 (sample 29)
-     - 0.782 (sample 29)
+     - 0.643 (sample 29) [0.643]
+     - 0.782 (sample 29) [0.782]
    * - trim range less untrimmed offset (mV)
      - 0 or more
-     - 2.74 (sample 26)
-     - 5.93 (sample 26)
+     - 2.75 (sample 26) [2.74]
+     - 5.92 (sample 26) [5.93]
 
 At fast_hot the first converter gave 3 samples above 2.3 mV and steps of 0.83 to
 0.89 mV. With the trim unit current now following the pair's gm the fast_hot step is
 below the slow_cold one. The worst sample, fast_hot 26, has an untrimmed offset of
 5.4 mV on the down threshold and trim codes of -9 and +10. With the codes set at 27 C
-its thresholds are 1.45 to 1.48 mV off at code 128 at fast_hot, and 2.06 to 2.09 mV at
-code 4, where the code dependence listed as open in signoff/pending adds 0.6 mV. Samples 1 to 8
+its thresholds are 1.47 mV off at code 128 at fast_hot in the run of 2026-12-24, and 2.10
+mV at code 4, where the code dependence listed as open in signoff/pending adds 0.6 mV. Samples 1 to 8
 of these seeds are the CI samples.
 
 Simulation time
