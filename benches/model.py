@@ -1,12 +1,13 @@
 """Real-number model of the front end, with its parameters from block runs at one corner.
 
-The block decks run one after another, one thread each: the comparator alone (threshold,
-trim step and delay at three overdrives, and its threshold at 27 C and 1.2 V where the trim
-is set), the bias ladder's window taps, the passive array's levels, and the front end's
-residue after input and array steps with its droop. A short whole-converter deck times the
-transistor loop delay at four clock phases. The model then runs with the controller RTL in
-Icarus on the same steps, and on a -1 dBFS 100 Hz sine whose record goes through the
-rebuild tool.
+The block decks run one after another, one thread each: the front end's residue after
+input and array steps with its droop, the comparator alone (threshold, trim step, and delay
+on the loop delay's up and down steps shaped as the residue makes them, and its threshold
+at 27 C and 1.2 V where the trim is set), the bias ladder's window taps and the passive
+array's levels. A short whole-converter deck times the transistor loop delay at the three
+code places of the loop-delay bench, two up and two down steps each at four quarter-clock
+phases. The model then runs with the controller RTL in Icarus on the same steps, and on a
+-1 dBFS 100 Hz sine whose record goes through the rebuild tool.
 """
 
 import math
@@ -30,15 +31,26 @@ FIRST_EDGE = 50e-9
 MODEL_FILES = ["model/array.sv", "model/residue.sv", "model/comparator.sv", "model/window.sv",
                "model/frontend.sv", "model/model_bench.sv", "rtl/controller.sv", "rtl/clock_gate.sv"]
 
-# Whole-converter steps, each at its own quarter of a clock. rst_n rises while the supply
-# ramps, since the power-up hold keeps the analog in reset for 64 clocks and is most of the
-# deck's time. The first sample after power-up would start the walk refresh once the loop
-# settles, and a refresh costs as much as a step to simulate. A move of two LSB, taken as
-# two samples in a row, comes first instead, and each later sample follows the last within
-# 15 clocks, so that no refresh starts before the deck ends.
+# Whole-converter steps at the three places of the loop-delay bench, each a lower code and
+# the code above it: mid-scale, the string's middle tap and the thermometer boundary. Each
+# place takes two up and two down steps, each at its own quarter of a clock, and the
+# quarters turn from place to place so that each direction meets all four. rst_n rises
+# while the supply ramps, since the power-up hold keeps the analog in reset for 64 clocks.
+# The first sample after power-up would start the walk refresh once the loop settles, and
+# a refresh costs as much as a step to simulate. The input starts 2.5 LSB below mid-scale
+# instead, so that the loop takes two samples in a row after the return, and each later
+# sample follows the last within 15 clocks, so that no refresh starts before the deck ends.
+# The input jumps to each place from below, the loop takes one sample every three clocks
+# and stops on the place's lower code.
+PLACES = (128, 136, 143)
+PAIRS = 2
 RAMP, RELEASE = 0.3e-6, 0.1e-6
-MOVE_CLOCK = 67
-STEPS = ((77, "up"), (84, "down"), (93, "up"), (100, "down"))
+START_LEVEL = -2.5
+START_CODE = 126
+FIRST_JUMP = 76
+# clocks from a jump's end to a place's first step, from an up step to its down step and
+# from one pair to the next
+JUMP_SETTLE, UP_TO_DOWN, PAIR_CLOCKS = 6, 8, 18
 SETTLE = 0.8e-6
 RETURN_LEAD = 0.25e-6
 
@@ -48,11 +60,18 @@ INPUT_UP, ARRAY_UP, INPUT_DOWN, ARRAY_DOWN = 3.5e-6, 4.2e-6, 4.9e-6, 5.6e-6
 DROOP_FROM, RESIDUE_END = 6.4e-6, 7.6e-6
 PLATEAU = 0.2e-6
 
-# Comparator delay decks, underdrive and overdrive at the residue in volts. Deck b is the
-# loop delay's own step, from 0.5 to 1.25 LSB at the input, one LSB below the threshold at
-# the residue and half an LSB above it.
-OVERDRIVES = {"a": (5e-3, 1e-3), "b": (LSB, LSB / 2), "c": (40e-3, 2e-3)}
+# Comparator delay decks. The residue reaches the comparators as the residue deck measures
+# it, a delay and then one pole, and the comparator is not one pole and a delay itself: its
+# gain stage takes longer to turn on a slow rise than on a step. Decks up and down are the
+# loop delay's own steps at the residue, from the levels of 0.5 to 1.25 LSB and of 0.25 to
+# -1.25 LSB at the input, each read on the comparator that takes it. Deck clip gives the
+# clipping level: the up comparator takes the down step's overdrive from 40 mV below it.
+DELAY_LEVELS = {"up": (0.5, 1.25), "down": (0.25, -1.25)}
+CLIP_SPAN = 40e-3
 DELAY_STEP = 20e-9
+# the slowest decision, the clip step at slow_hot, comes 0.38 us after the step; 1 ns steps
+# moved the delays by 0.07 ns against 0.5 ns steps
+DELAY_SPAN, DELAY_TIME_STEP = 0.6e-6, 1e-9
 
 # the comparator's first stage unclipped, where the large underdrive showed no saturation
 NO_LIMIT = 1.0
@@ -103,9 +122,9 @@ def control(name, nodes, end, step="20n", options=""):
 
 # comparator alone
 
-def comparator_deck(vdd, with_delay):
+def comparator_deck(vdd, steps=None):
     """comparator.sp's circuit with a control section of its own: the threshold at trim -0,
-    +15 and -15, and the delay from three steps through the threshold at trim -0."""
+    +15 and -15, and with steps the delay of the up, down and clip steps at trim -0."""
     circuit = (ROOT / "benches" / "comparator.sp").read_text().split("\n", 1)[1]
     circuit = circuit.split(".control")[0]
     # The window references and the bias current come from the bias block itself, in place
@@ -119,7 +138,9 @@ def comparator_deck(vdd, with_delay):
         "rrefn vrefn_pad vrefn 100",
         "crefn vrefn 0 100p",
         "vmode mode_sel 0 0",
+        "* the reference current as the harnesses give it, 2 uA with 20 MOhm across it",
         "ibias vdds bias_iref dc 2u",
+        "ribias vdds bias_iref 20meg",
         "vib_ota bias_ib_ota 0 0.5",
         "xbias bias_iref vrefp vrefn mode_sel refp refn ref_dnp ref_dnn bias_ib_ota ib ib_dn vdds 0 bias",
         "cw_refp refp 0 8f",
@@ -139,8 +160,23 @@ def comparator_deck(vdd, with_delay):
     circuit, count = re.subn(r"(?m)^Xbp2 ib .*\n", "", circuit)
     if count != 1:
         raise SimulationError("comparator: benches/comparator.sp has no bias mirror Xbp2 to replace")
+    # The residue deck reads the residue at the comparators' inputs, with their load on it, so
+    # the step drives the inputs straight, through the residue's own pole.
+    pole = steps["pole"] if steps else 1e-9
+    circuit, count = re.subn(r"(?ms)^\* residue drive.*?^Rinn [^\n]*\n", "\n".join([
+        "* residue drive, vd = 2 (vdp + v(shaped)) around cm, the step shaped as the residue's",
+        "Vdp xp cm dc 0",
+        f"Vst step 0 dc 0 pulse(0 0 {DELAY_STEP:.6g} 1n 1n 10u 20u)",
+        "Rshape step shaped 1k",
+        f"Cshape shaped 0 {pole / 1e3:.6g}",
+        "Eshape inp xp shaped 0 1",
+        "Ein cm inn inp cm 1",
+        "",
+    ]), circuit)
+    if count != 1:
+        raise SimulationError("comparator: benches/comparator.sp has no residue drive to replace")
     half = vdd / 2
-    lines = [circuit, ".control", "save v(out) v(refp) v(refn)", "op",
+    lines = [circuit, ".control", "save v(out) v(out_dn) v(refp) v(refn)", "op",
              "let ref = v(refp) - v(refn)", 'echo "cmp_ref = $&ref"']
     for label, sign, magnitude in (("zero", 0, 0), ("plus", 1, 15), ("minus", 0, 15)):
         levels = [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
@@ -170,17 +206,19 @@ def comparator_deck(vdd, with_delay):
             "  end",
             "end",
         ]
-    if with_delay:
+    if steps:
         lines += [f"alter vt{pin} dc = 0" for pin in (4, 3, 2, 1, 0)]
-        lines.append("alter vdp dc = $threshold_zero")
+        lines.append(f"alter vcm dc = {steps['common']:.6g}")
         # The operating point takes the step's first level, so that the step can come early.
-        for label, (under, over) in OVERDRIVES.items():
+        lines.append("alter vdp dc = 0")
+        for label, output in (("up", "out"), ("down", "out_dn"), ("clip", "out")):
+            before, after = steps[label]
             lines += [
-                f"alter vst dc = {-under / 2:.6g}",
-                f"alter @vst[pulse] = [ {-under / 2:.6g} {over / 2:.6g} {DELAY_STEP:.6g} 1n 1n 10u 20u ]",
-                f"tran 0.2n {DELAY_STEP + 400e-9:.6g} 0 0.5n",
+                f"alter vst dc = {before / 2:.6g}",
+                f"alter @vst[pulse] = [ {before / 2:.6g} {after / 2:.6g} {DELAY_STEP:.6g} 1n 1n 10u 20u ]",
+                f"tran 0.2n {DELAY_STEP + DELAY_SPAN:.6g} 0 {DELAY_TIME_STEP:.6g}",
                 "let edge = 1",
-                f"meas tran edge when v(out)={half} rise=1",
+                f"meas tran edge when v({output})={half} rise=1",
                 "if edge < 0.5",
                 f"  if edge > {DELAY_STEP + 0.5e-9:.6g}",
                 f"    let delay = edge - {DELAY_STEP + 0.5e-9:.6g}",
@@ -192,29 +230,91 @@ def comparator_deck(vdd, with_delay):
     return "\n".join(lines)
 
 
-def comparator(name, temp, vdd, with_delay):
+def comparator(name, temp, vdd, steps=None):
     wanted = ["cmp_ref", "cmp_threshold_zero", "cmp_threshold_plus", "cmp_threshold_minus"]
-    if with_delay:
-        wanted += [f"cmp_delay_{label}" for label in OVERDRIVES]
-    body = "\n".join([header(temp, vdd), netlist(), comparator_deck(vdd, with_delay)])
+    if steps:
+        wanted += [f"cmp_delay_{label}" for label in ("up", "down", "clip")]
+    body = "\n".join([header(temp, vdd), netlist(), comparator_deck(vdd, steps)])
     return simulate(name, body, wanted)
 
 
-def comparator_timing(values):
-    """One pole and a delay through the two small-underdrive steps, then the clipping level
-    from the large one: delay = td + tau ln((min(under, limit) + over) / over)."""
-    (under_a, over_a), (under_b, over_b), (under_c, over_c) = OVERDRIVES.values()
-    delay_a, delay_b, delay_c = (values[f"cmp_delay_{label}"] for label in OVERDRIVES)
-    log_a = math.log((under_a + over_a) / over_a)
-    log_b = math.log((under_b + over_b) / over_b)
-    tau = (delay_a - delay_b) / (log_a - log_b)
-    if tau <= 0:
-        raise SimulationError(f"comparator: the delay does not fall with overdrive ({delay_a:.3g} s, {delay_b:.3g} s)")
-    delay = delay_a - tau * log_a
+def delay_steps(parts, common):
+    """The residue's pole and common mode, and the levels of the loop delay's steps at the
+    residue, outn - outp, from the residue deck."""
+    steps = {"pole": parts["tau_input"], "common": common}
+    for label, levels in DELAY_LEVELS.items():
+        steps[label] = tuple(parts["gain"] * level * LSB + parts["offset"] for level in levels)
+    # the down step's last level, inverted for the up comparator
+    steps["clip"] = (-steps["down"][1] - CLIP_SPAN, -steps["down"][1])
+    return steps
+
+
+def bisect(function, low, high, what):
+    """The root of an increasing function between low and high."""
+    if not function(low) < 0 < function(high):
+        raise SimulationError(f"comparator: no {what} between {low:.3g} and {high:.3g}")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if function(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def stage_crossing(under, over, pole, tau):
+    """Time from the start of a residue step, a pole from under below the threshold to over
+    above it, until the comparator's first stage, a pole of tau, crosses the threshold."""
+    def stage(time):
+        if math.isclose(tau, pole, rel_tol=1e-9):
+            rest = (1 + time / tau) * math.exp(-time / tau)
+        else:
+            rest = (tau * math.exp(-time / tau) - pole * math.exp(-time / pole)) / (tau - pole)
+        return over - (under + over) * rest
+    return bisect(stage, 0.0, 100 * (tau + pole), "crossing of the first stage")
+
+
+def clipped_crossing(under, over, pole, tau, limit):
+    """stage_crossing with the first stage's input clipped at limit: the clipped input holds at
+    -limit until the residue passes it, and rises as a pole from there."""
+    if under <= limit:
+        return stage_crossing(under, over, pole, tau)
+    held = pole * math.log((under + over) / (limit + over))
+    return held + stage_crossing(limit, over, pole, tau)
+
+
+def comparator_timing(values, steps):
+    """The comparator's pole and delay through its up and down steps, then its clipping level
+    from the clip step, each step fed to the model's own equations: the residue's pole, then
+    the comparator's pole on the clipped difference and its delay. Each delay is timed from
+    the start of the residue's move."""
+    threshold = values["cmp_threshold_zero"]
+    # under and over the threshold, the down comparator on the inverted residue
+    up, clip = ((threshold - before, after - threshold) for before, after in (steps["up"], steps["clip"]))
+    down = (threshold + steps["down"][0], -steps["down"][1] - threshold)
+    if min(*up, *down, *clip) <= 0:
+        raise SimulationError("comparator: a delay step does not cross the threshold")
+    measured = {label: values[f"cmp_delay_{label}"] for label in ("up", "down", "clip")}
+    pole = steps["pole"]
+    tau = bisect(lambda tau: stage_crossing(*down, pole, tau) - stage_crossing(*up, pole, tau)
+                 - (measured["down"] - measured["up"]), 1e-10, 1e-6, "comparator pole")
+    delay = measured["up"] - stage_crossing(*up, pole, tau)
+    if delay < 0:
+        # A pole alone, then, which errs as much early on one step as late on the other.
+        delay = 0.0
+        tau = bisect(lambda tau: stage_crossing(*down, pole, tau) + stage_crossing(*up, pole, tau)
+                     - measured["down"] - measured["up"], 1e-10, 1e-6, "comparator pole")
+    error = max(abs(delay + stage_crossing(*step, pole, tau) - measured[label])
+                for label, step in (("up", up), ("down", down)))
     limit = None
-    if delay_c < delay + tau * math.log((under_c + over_c) / over_c):
-        limit = over_c * (math.exp(max(delay_c - delay, 0) / tau) - 1)
-    return tau, max(delay, 0.0), limit
+    if measured["clip"] < delay + stage_crossing(*clip, pole, tau):
+        limit = bisect(lambda limit: delay + clipped_crossing(*clip, pole, tau, limit) - measured["clip"],
+                       clip[1], clip[0], "clipping level")
+        # the pole and delay hold only where neither loop-delay step is clipped
+        if limit < max(up[0], down[0]):
+            raise SimulationError(f"comparator: clipping level {1e3 * limit:.3g} mV below the down step's "
+                                  f"underdrive of {1e3 * down[0]:.3g} mV")
+    return tau, delay, limit, error
 
 
 # bias ladder
@@ -311,15 +411,25 @@ def array():
     units = [level[16 * (count + 1)] - level[16 * count] for count in range(15)]
     taps = [level[128 + tap] - level[128] for tap in range(16)]
 
-    # Each tap settles through the string's resistance at that tap. The residue deck's array
-    # step arrives at tap 1, so the model adds to each tap only what it takes beyond tap 1.
+    # Each tap settles through the string's resistance at that tap, and a unit, like tap 0,
+    # settles through the references at once. The residue deck's array steps arrive at tap 1
+    # and at tap 0, and the model's array delay is their mean, so each part adds what it
+    # takes beyond that mean, a unit as tap 0. Where a unit and a tap far along the string
+    # move together, at a thermometer boundary, the unit arrives first.
     slot = {code: index for index, (code, _) in enumerate(slots[:-2])}
-    arrival = {}
-    for tap in range(1, 16):
-        index = slot[128 + tap]
-        arrival[tap] = first_order(time, difference, starts[index] + EDGE / 2, settled[index - 1], settled[index],
-                                   starts[index + 1])[0]
-    settles = [0.0] + [max(arrival[tap] - arrival[1], 0.0) for tap in range(1, 16)]
+
+    def arrival(index):
+        return first_order(time, difference, starts[index] + EDGE / 2, settled[index - 1], settled[index],
+                           starts[index + 1])[0]
+
+    # unit steps at tap 0 that move the array, leaving out the one that also moves the tap
+    # from 15 to 0
+    moved = [slot[16 * count] for count in range(1, 16) if count != 9 and units[count - 1] > 8 * LSB]
+    if not moved:
+        raise SimulationError("array: no unit step moves the array")
+    reference = float(numpy.median([arrival(index) for index in moved]))
+    middle = (arrival(slot[129]) + reference) / 2
+    settles = [reference - middle] + [arrival(slot[128 + tap]) - middle for tap in range(1, 16)]
     return units, taps, settles
 
 
@@ -334,7 +444,8 @@ def residue_deck():
     low, high, down = 0.5 * LSB, 1.25 * LSB, -0.25 * LSB
     wave = [(0, 0), (1e-6, low), (INPUT_UP, low), (INPUT_UP + EDGE, high),
             (INPUT_DOWN, high), (INPUT_DOWN + EDGE, down)]
-    nodes = ["v(input)", "v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp)"]
+    nodes = ["v(input)", "v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp)",
+             "(v(xdut.xfrontend.outn)+v(xdut.xfrontend.outp))/2"]
     return "\n".join([
         corner_header(), netlist(),
         flattened(ROOT / "spice" / "junco_level.sp"),
@@ -371,7 +482,7 @@ def first_order(time, wave, start, before, after, end):
 
 def residue():
     simulate("residue", residue_deck(), [])
-    time, wave, difference = columns(folder(), "residue", 3)
+    time, wave, difference, common = columns(folder(), "residue", 4)
     levels = [plateau(time, difference, moment) for moment in (INPUT_UP, ARRAY_UP, INPUT_DOWN, ARRAY_DOWN)]
     levels.append(plateau(time, difference, DROOP_FROM))
     inputs = [plateau(time, wave, moment) for moment in (INPUT_UP, ARRAY_UP, ARRAY_DOWN)]
@@ -391,44 +502,51 @@ def residue():
     for path, (up, down) in fits.items():
         parts[f"tau_{path}"] = (up[0] + down[0]) / 2
         parts[f"delay_{path}"] = max((up[1] + down[1]) / 2, 0.0)
-    return parts
+    # the outputs' common mode, which the comparators' inputs sit at
+    return parts, plateau(time, common, INPUT_UP)
 
 
 # whole converter and model, the same steps
 
-def step_times():
-    """(time, direction) of each timed step."""
-    return [(FIRST_EDGE + clock * CLOCK + index * CLOCK / 4, direction)
-            for index, (clock, direction) in enumerate(STEPS)]
-
-
-def step_wave():
-    """PWL points of the input and the deck's end. The move takes the input from 0.5 LSB
-    above the level of code 128 to 0.5 LSB above that of code 130. An up step then goes to
-    1.25 LSB above the level, a down step to 0.25 LSB below the next one down, after which
-    the input returns to 0.5 LSB above the level ahead of the next up step."""
-    move = FIRST_EDGE + MOVE_CLOCK * CLOCK
-    base = 2 * LSB
-    low, high, down = base + 0.5 * LSB, base + 1.25 * LSB, base - 0.25 * LSB
-    steps = step_times()
-    points = [(0.0, 0.5 * LSB), (move, 0.5 * LSB), (move + EDGE, low)]
-    for (time, direction), following in zip(steps, steps[1:] + [(None, None)]):
-        if direction == "up":
-            points += [(time, low), (time + EDGE, high)]
-        else:
-            points += [(time, high), (time + EDGE, down)]
-            if following[1] == "up":
-                back = time + SETTLE
-                if back + RETURN_LEAD > following[0]:
+def schedule():
+    """The input's PWL points, the timed steps and the deck's end. Each step is a dict of its
+    time, direction, codes before and after, and the end of its window. The input sits 0.5
+    LSB above a place's lower code, an up step goes to 1.25 LSB above it and a down step to
+    0.25 LSB below it, after which the input returns ahead of the next up step."""
+    points = [(0.0, START_LEVEL * LSB)]
+    steps = []
+    code = START_CODE
+    jump = FIRST_EDGE + FIRST_JUMP * CLOCK
+    for index, place in enumerate(PLACES):
+        low, high, down = ((place - 128 + level) * LSB for level in (0.5, 1.25, -0.25))
+        points += [(jump, points[-1][1]), (jump + EDGE, low)]
+        clock = math.ceil((jump - FIRST_EDGE) / CLOCK) + 3 * (place - code) + JUMP_SETTLE
+        for pair in range(PAIRS):
+            quarter = index + 2 * pair
+            up = FIRST_EDGE + clock * CLOCK + quarter % 4 * CLOCK / 4
+            down_time = FIRST_EDGE + (clock + UP_TO_DOWN) * CLOCK + (quarter + 1) % 4 * CLOCK / 4
+            back = down_time + SETTLE
+            steps.append(dict(time=up, direction="up", before=place, after=place + 1, window=down_time))
+            steps.append(dict(time=down_time, direction="down", before=place + 1, after=place, window=back))
+            points += [(up, low), (up + EDGE, high), (down_time, high), (down_time + EDGE, down)]
+            clock += PAIR_CLOCKS
+            if pair + 1 < PAIRS:
+                following = FIRST_EDGE + clock * CLOCK + (quarter + 2) % 4 * CLOCK / 4
+                if back + RETURN_LEAD > following:
                     raise SimulationError("steps: the input returns too late for the next step")
                 points += [(back, down), (back + EDGE, low)]
-    return points, steps[-1][0] + SETTLE
+        jump, code = back, place
+    return points, steps, back
 
 
 def converter_deck():
-    points, end = step_wave()
+    points, _, end = schedule()
+    vdd = float(os.environ["SIGNOFF_VDD"])
     harness = flattened(ROOT / "benches" / "harness.sp").replace("$ROOT", str(ROOT))
-    nodes = ["v(input)", "v(park)", "(v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2"]
+    drives = [f"therm{unit}" for unit in range(15)] + [f"fine{tap}" for tap in range(16)]
+    # the code that the array shows, from its drives
+    shown = " + ".join([f"16*v(therm{unit})" for unit in range(15)] + [f"{tap}*v(fine{tap})" for tap in range(1, 16)])
+    nodes = ["v(input)", "v(park)", "(v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2", f"({shown})/{vdd}"]
     return "\n".join([
         corner_header(), netlist(),
         flattened(ROOT / "spice" / "junco_level.sp"),
@@ -438,42 +556,41 @@ def converter_deck():
         f"vinput input 0 pwl({' '.join(f'{time:.6g} {value:.6g}' for time, value in points)})",
         "binp inp_source 0 v = {vcm} + 0.5*v(input)",
         "binn inn_source 0 v = {vcm} - 0.5*v(input)",
-        ".save v(input) v(park) v(xdut.xfrontend.outp) v(xdut.xfrontend.outn)",
+        ".save v(input) v(park) v(xdut.xfrontend.outp) v(xdut.xfrontend.outn) " + " ".join(f"v({pin})" for pin in drives),
         control("converter", nodes, end),
     ])
 
 
-def windows():
-    """End of each step's settling window: the input's next move, or the end of the deck."""
-    steps = step_times()
-    ends = []
-    for (time, direction), following in zip(steps, steps[1:] + [(None, None)]):
-        if following[0] is None or direction == "down" and following[1] == "up":
-            ends.append(time + SETTLE)
-        else:
-            ends.append(following[0])
-    return ends
+def held(time, values, moment):
+    """The last value at or before moment."""
+    return values[max(numpy.searchsorted(time, moment, side="right") - 1, 0)]
 
 
-def delays(name, time, wave, park, residue_half, park_high):
+def delays(name, time, wave, park, residue_half, code, park_high):
     """Loop delay of each step, as loopdelay.py times it: from the input's threshold crossing
-    to the residue settled within 0.25 LSB of its new level."""
-    steps = step_times()
-    ends = windows()
-    move = FIRST_EDGE + MOVE_CLOCK * CLOCK
+    to the residue settled within 0.25 LSB of its new level. Each step must move the array
+    between the codes of its place, and no refresh may fall among the steps."""
+    _, steps, end = schedule()
+    move = FIRST_EDGE + FIRST_JUMP * CLOCK
     if numpy.interp(move, time, park) > park_high:
         raise SimulationError(f"{name}: the array is still parked at the first move")
-    if (park[(time > move) & (time < ends[-1])] > park_high).any():
+    if (park[(time > move) & (time < end)] > park_high).any():
         raise SimulationError(f"{name}: a refresh fell among the steps")
     found = []
-    for index, ((start, direction), window) in enumerate(zip(steps, ends)):
-        up = direction == "up"
-        threshold = 3 * LSB if up else 2 * LSB
+    for index, step in enumerate(steps):
+        up = step["direction"] == "up"
+        start, window = step["time"], step["window"]
+        codes = (round(held(time, code, start - EDGE)), round(held(time, code, window - EDGE)))
+        if codes != (step["before"], step["after"]):
+            raise SimulationError(f"{name}: the {step['direction']} step {index} went from code {codes[0]} to "
+                                  f"{codes[1]}, not {step['before']} to {step['after']}")
+        # the up threshold lies one LSB above the lower code, the down one on it
+        threshold = (min(step["before"], step["after"]) - 128 + (1 if up else 0)) * LSB
         band = 0.5 * LSB if up else -0.5 * LSB
         crossed = crossing(time, wave, threshold, start - EDGE, window, up, False)
         settled = crossing(time, residue_half, band, start, window, not up, True)
         if crossed is None or settled is None or settled <= crossed:
-            raise SimulationError(f"{name}: the {direction} step {index} never settled")
+            raise SimulationError(f"{name}: the {step['direction']} step {index} never settled")
         found.append(settled - crossed)
     return found
 
@@ -510,17 +627,19 @@ def main():
     corner_temp, corner_vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
     searched_apart = (corner_temp, corner_vdd) != (SEARCH_TEMP, SEARCH_VDD)
 
-    # one simulation at a time, the converter first
+    # one simulation at a time, the converter first, and the residue before the comparator,
+    # whose steps it shapes
     simulate("converter", converter_deck(), [])
-    measured = comparator("comparator", corner_temp, corner_vdd, True)
-    searched = comparator("comparator_search", SEARCH_TEMP, SEARCH_VDD, False) if searched_apart else measured
+    parts, common = residue()
+    steps = delay_steps(parts, common)
+    measured = comparator("comparator", corner_temp, corner_vdd, steps)
+    searched = comparator("comparator_search", SEARCH_TEMP, SEARCH_VDD) if searched_apart else measured
     ladder = bias()
     units, taps, settles = array()
-    parts = residue()
 
     offset = measured["cmp_threshold_zero"] - measured["cmp_ref"]
     trim_step = (measured["cmp_threshold_plus"] - measured["cmp_threshold_minus"]) / 30
-    tau, delay, limit = comparator_timing(measured)
+    tau, delay, limit, fit_error = comparator_timing(measured, steps)
 
     # The trim is set where production sets it, on the threshold seen at the input: the
     # comparator's offset less, for the up comparator, or plus, for the down one, the
@@ -546,7 +665,7 @@ def main():
     program = compile_model()
 
     # model on the converter's steps
-    points, end = step_wave()
+    points, _, end = schedule()
     (folder() / "steps.txt").write_text("".join(f"{time:.9g} {value:.9g}\n" for time, value in points))
     # the converter deck holds every trim pin low
     simulate_model("model_steps", program, arguments + ["+trim_up=0", "+trim_dn=0", "+input=steps.txt",
@@ -557,12 +676,11 @@ def main():
         trace = numpy.loadtxt(folder() / "trace.txt", comments="#").T
     except (OSError, ValueError) as error:
         raise SimulationError(f"model_steps: cannot read trace.txt: {error}") from None
-    if trace.ndim != 2 or trace.shape[0] != 4:
-        raise SimulationError("model_steps: trace.txt does not hold time, input, park and residue")
-    model_delays = delays("model_steps", trace[0], trace[1], trace[2], trace[3], 0.5)
+    if trace.ndim != 2 or trace.shape[0] != 5:
+        raise SimulationError("model_steps: trace.txt does not hold time, input, park, residue and code")
+    model_delays = delays("model_steps", *trace, 0.5)
 
-    time, wave, park, residue_half = columns(folder(), "converter", 4)
-    transistor_delays = delays("converter", time, wave, park, residue_half, corner_vdd / 2)
+    transistor_delays = delays("converter", *columns(folder(), "converter", 5), corner_vdd / 2)
     errors = [100 * abs(model - transistor) / transistor for model, transistor in zip(model_delays, transistor_delays)]
     worst = max(range(len(errors)), key=errors.__getitem__)
 
@@ -584,8 +702,9 @@ def main():
     print(f"comparator_trim_step_mv = {1e3 * trim_step:.4f}")
     print(f"comparator_tau_ns = {1e9 * tau:.2f}")
     print(f"comparator_delay_ns = {1e9 * delay:.2f}")
+    print(f"comparator_step_error_ns = {1e9 * fit_error:.2f}")
     if limit is None:
-        print(f"note: the comparator showed no saturation up to {1e3 * OVERDRIVES['c'][0]:.0f} mV of underdrive")
+        print(f"note: the comparator showed no saturation up to {1e3 * CLIP_SPAN:.0f} mV of underdrive")
     else:
         print(f"comparator_limit_mv = {1e3 * limit:.3f}")
     print(f"trim_up_code = {trim_up}")
@@ -603,6 +722,9 @@ def main():
     print(f"array_fine_step_min_lsb = {min(numpy.diff(taps)) / LSB:.4f}")
     print(f"array_fine_step_max_lsb = {max(numpy.diff(taps)) / LSB:.4f}")
     print(f"array_settle_max_ns = {1e9 * max(settles):.2f}")
+    print(f"array_settle_reference_ns = {1e9 * settles[0]:.2f}")
+    for index, step in enumerate(schedule()[1]):
+        print(f"note: step {index} {step['direction']} from code {step['before']} to {step['after']}")
     print("note: loop_delay_transistor figures from the whole converter on transistors")
     for index, value in enumerate(transistor_delays):
         print(f"loop_delay_transistor_step{index}_us = {1e6 * value:.4f}")

@@ -5,8 +5,10 @@ module array #(
 ) (
     input  logic [14:0] therm,
     input  logic [15:0] fine,
-    output real         level,
-    output real         settle
+    output real         coarse_level,
+    output real         coarse_settle,
+    output real         fine_level,
+    output real         fine_settle
 );
 
   real  unit_step [0:14];
@@ -34,20 +36,28 @@ module array #(
   end
 
   // Each unit adds its own step and the fine cap the level of its tap, so a unit or tap
-  // that is off moves every code that uses it. A tap also settles through the string's
-  // resistance there, which the level reaches settle seconds late.
-  always @(therm or fine or ready) begin
-    real sum, late;
+  // that is off moves every code that uses it. The level of each part arrives settle
+  // seconds after the array's own delay: a tap's through the string's resistance there,
+  // and the units' through the references, as tap 0's.
+  always @(therm or ready) begin
+    real sum;
     sum = -middle;
-    late = 0.0;
     for (int i = 0; i < 15; i++) if (therm[i]) sum += unit_step[i];
+    coarse_settle = tap_settle[0];
+    coarse_level = sum;
+  end
+
+  always @(fine or ready) begin
+    real sum, late;
+    sum = 0.0;
+    late = 0.0;
     for (int j = 0; j < 16; j++)
       if (fine[j]) begin
         sum += tap_level[j];
         late = tap_settle[j];
       end
-    settle = late;
-    level = sum;
+    fine_settle = late;
+    fine_level = sum;
   end
 
 endmodule

@@ -14,24 +14,28 @@ module frontend (
     output logic        dn
 );
 
-  real vin, level, settle, difference;
+  real vin, coarse_level, coarse_settle, fine_level, fine_settle, difference;
 
   assign vin = vinp - vinn;
 
   array levels (
-      .therm (therm),
-      .fine  (fine),
-      .level (level),
-      .settle(settle)
+      .therm        (therm),
+      .fine         (fine),
+      .coarse_level (coarse_level),
+      .coarse_settle(coarse_settle),
+      .fine_level   (fine_level),
+      .fine_settle  (fine_settle)
   );
 
   residue amplifier (
-      .vin    (vin),
-      .level  (level),
-      .settle (settle),
-      .ota_rst(ota_rst),
-      .park   (park),
-      .value  (difference)
+      .vin          (vin),
+      .coarse_level (coarse_level),
+      .coarse_settle(coarse_settle),
+      .fine_level   (fine_level),
+      .fine_settle  (fine_settle),
+      .ota_rst      (ota_rst),
+      .park         (park),
+      .value        (difference)
   );
 
   window comparators (

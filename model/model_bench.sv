@@ -80,7 +80,7 @@ module model_bench;
     if ($value$plusargs("trace=%s", trace_name)) begin
       trace_file = $fopen(trace_name, "w");
       if (trace_file == 0) $fatal(1, "cannot write %s", trace_name);
-      $fdisplay(trace_file, "# time input park residue");
+      $fdisplay(trace_file, "# time input park residue code");
     end
 
     #(release_time * 1e9) rst_n = 1'b1;
@@ -146,10 +146,17 @@ module model_bench;
   always @(negedge clk)
     if (valid && record_file != 0) $fdisplay(record_file, "%0d %0d %0d", code, dt, dir);
 
-  // input, park and (outn - outp) / 2 at every residue update and input breakpoint
+  // the code that the array shows
+  function automatic int shown;
+    shown = 16 * $countones(therm);
+    for (int tap = 0; tap < 16; tap++) if (fine[tap]) shown += tap;
+  endfunction
+
+  // input, park, (outn - outp) / 2 and the array's code at every residue update and input
+  // breakpoint
   task automatic trace_line;
     if (trace_file != 0)
-      $fdisplay(trace_file, "%.9e %.6e %0d %.6e", $realtime * 1e-9, vin, park, analog.difference / 2);
+      $fdisplay(trace_file, "%.9e %.6e %0d %.6e %0d", $realtime * 1e-9, vin, park, analog.difference / 2, shown());
   endtask
 
   always @(analog.difference or park) trace_line();

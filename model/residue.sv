@@ -14,8 +14,10 @@ module residue #(
     parameter real Jump = 0.5e-3
 ) (
     input  real  vin,
-    input  real  level,
-    input  real  settle,
+    input  real  coarse_level,
+    input  real  coarse_settle,
+    input  real  fine_level,
+    input  real  fine_settle,
     input  logic ota_rst,
     input  logic park,
     output real  value
@@ -48,13 +50,19 @@ module residue #(
     $display("parameter residue_jump = %g", jump);
   end
 
-  // path delays
-  real input_late, level_late;
+  // path delays, each part of the array's level after its own settling
+  real input_late, coarse_late, fine_late, level_late;
   logic park_late;
+
+  function automatic real array_late(input real settle);
+    return delay_array + settle > 0.0 ? (delay_array + settle) * 1e9 : 0.0;
+  endfunction
 
   always @(vin) input_late <= #(delay_input * 1e9) vin;
   always @(park) park_late <= #(delay_input * 1e9) park;
-  always @(level) level_late <= #((delay_array + settle) * 1e9) level;
+  always @(coarse_level) coarse_late <= #(array_late(coarse_settle)) coarse_level;
+  always @(fine_level) fine_late <= #(array_late(fine_settle)) fine_level;
+  always @(coarse_late or fine_late) level_late = coarse_late + fine_late;
 
   // Updates come every step for a while after anything that moves the residue fast, and
   // otherwise with each input change and at least every idle step, which keeps a slow
