@@ -111,7 +111,12 @@ A refresh among the loop-delay steps
    first sample after power-up ends the walk and starts its refresh, which fell among the
    timed steps. The deck now moves the input by 2 LSB first, taken as two samples, and then
    times four steps at four quarter-clock phases 7 to 9 clocks apart, so that no refresh
-   starts before it ends. The bench fails if one does.
+   starts before it ends. The bench fails if one does. Since the deck steps at the three
+   code places of the loop-delay bench, the input starts 2.5 LSB below mid-scale, so that
+   the loop takes two samples in a row after the return, and jumps to each place from
+   below, where the loop takes one sample every three clocks. Every sample follows the last
+   within 15 clocks, and the bench also fails if a step does not move between its place's
+   codes.
 
 Array deck too short at slow_cold
    With 30 ns slots the input step of the array deck had not settled at slow_cold, and a
@@ -145,10 +150,93 @@ Model loop delay early at slow_hot
      delay deck at the loop delay's own step (one LSB under and half an LSB over at the
      residue): slow_hot unchanged at 21.8%.
 
-   Before the decision the model's residue follows the transistors' within 0.03 mV, and
-   6 ns more comparator delay in the model puts that step on the transistors' edge, so the
-   model's comparator decides about 5 ns early in the converter at slow_hot. The cause is
-   not found, and the row stands in signoff/pending.
+   The up comparator's nodes were saved at slow_hot in the bench's converter deck of four
+   steps and in its comparator deck, and compared edge by edge. At the step half a clock
+   after an edge the transistors' up output crossed vdd/2 190.5 ns after the input step,
+   2.5 ns after the edge, and the model's equations on the converter's own residue decided
+   at 186.6 ns. The comparator alone, driven by the converter's outn and outp from ideal
+   sources, decided at 191.8 ns, so the comparator behaves in the converter within 1.3 ns
+   of how it behaves alone, and the model's equations were wrong for its input. The delay
+   decks stepped the residue in 1 ns through 2 kOhm, while the residue reaches the
+   comparators as the amplifier's step response, 10.6 ns of delay and a pole of 66 ns at
+   slow_hot. The comparator is not one pole and a delay. On a slow rise its gain stage
+   turns on later than on a step, so the pole and delay fitted to steps (50.6 and 19.7 ns)
+   decided early on the residue's rise, by 5 ns on the up step's levels and by 20 ns on the
+   down step's (190.8 against 185.8 ns and 319.3 against 299.1 ns in the comparator deck
+   with the residue's shape). The other candidates were small. The kick-back moved the
+   ladder taps by 0.03 mV (0.4 ns), the residue's common mode sat 2.3 mV above vcm
+   (0.4 ns), the 20 MOhm across the harnesses' reference current raised the bias by 1.6%
+   (0.5 ns), the controller input's load moved the edge by 0.2 ns, and that step's history,
+   0.35 us after the return from a down step, made it 1.5 ns slower than a step after a
+   long wait. The supply stayed within 0.1 mV of 1.08 V.
+
+   The comparator's delay decks now take the loop delay's up and down steps between the
+   residue levels that the residue deck gives (its gain and offset), shaped by the residue
+   deck's pole and driven straight onto the inputs at the residue's common mode, with the
+   reference current through 20 MOhm as in the harnesses. The pole and delay are those with
+   which the model's own equations meet both steps, and the clipping level is the one that
+   meets the down step's overdrive reached from 40 mV below it. At slow_hot they are
+   67.3 ns, 1.2 ns and 15.5 mV. Where the two steps ask for a delay below zero, -2.2 ns at
+   slow_cold, the delay is zero and the pole errs by 0.7 ns, early on one step and late on
+   the other. With the array change of the next note, the bench at its three code places
+   gave the following (``signoff sim signoff/junco.toml model --corner C``, commit 2be6e4c,
+   the model and the extracted core at the same corner). At the start of this change the
+   bench's four steps at slow_hot gave 21.7%.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - worst loop-delay error (%)
+        - step
+        - comparator pole and delay (ns)
+        - model SNDR (dB)
+        - model ENOB (bits)
+      * - typ
+        - 0.79
+        - 8
+        - 59.7, 5.1
+        - 61.0
+        - 9.84
+      * - slow_cold
+        - 1.78
+        - 8
+        - 64.6, 0
+        - 61.1
+        - 9.85
+      * - slow_hot
+        - 1.41
+        - 8
+        - 67.3, 1.2
+        - 60.9
+        - 9.83
+      * - fast_hot
+        - 1.29
+        - 8
+        - 55.4, 16.0
+        - 62.8
+        - 10.14
+
+   Run side by side at slow_hot, the bench took 169 s of CPU against 114 s at the start of
+   this change, nearly all of the difference in the converter deck at three code places
+   (90 s of analysis against 37 s). The comparator deck's shaped steps run for 0.6 us with
+   1 ns time steps, which moved their delays by 0.07 ns against 1.2 us with 0.5 ns steps.
+
+Model array step at the thermometer boundary
+   With the model bench stepping at codes 143 and 144, the transistors' down steps from 144
+   to 143 settled 78 ns sooner than the model's at slow_hot (0.5437 against 0.6216 us,
+   14.3%, and 16.2% on the second). There unit 8 switches off through the references at
+   once, while the fine cap moves from tap 0 to tap 15 and takes its charge through the
+   string, so for a few ns the array's level falls short of the new one by up to 15 LSB.
+   The residue rose 1.4 LSB within 40 ns and overshot its new level by 0.43 LSB, while the
+   model's level moved whole after one delay and rose with its 68 ns pole. The model's
+   array now gives the units' level and the fine tap's level each after its own settling, a
+   unit as tap 0, and the array deck times the unit steps as well as the taps. Each part's
+   settling is taken against the mean of the residue deck's two array steps, which arrive
+   at tap 1 and at tap 0: at slow_hot -3.5 ns for the units and tap 0 and up to 16.2 ns for
+   the middle taps. The two down steps then came within 0.3% at slow_hot, and in the runs
+   of the table above the worst step at every corner is the up step from 143 to 144, 5 to
+   7 ns early.
 
 Flow
 ----
