@@ -47,7 +47,9 @@ PAIRS = 2
 RAMP, RELEASE = 0.3e-6, 0.1e-6
 START_LEVEL = -2.5
 START_CODE = 126
-FIRST_JUMP = 76
+# a few clocks after the power-up walk's two samples, which follow park's fall on clock 65
+# by five and eight clocks
+FIRST_JUMP = 78
 # clocks from a jump's end to a place's first step, from an up step to its down step and
 # from one pair to the next
 JUMP_SETTLE, UP_TO_DOWN, PAIR_CLOCKS = 6, 8, 18
