@@ -179,7 +179,7 @@ Model loop delay early at slow_hot
    67.3 ns, 1.2 ns and 15.5 mV. Where the two steps ask for a delay below zero, -2.2 ns at
    slow_cold, the delay is zero and the pole errs by 0.7 ns, early on one step and late on
    the other. With the array change of the next note, the bench at its three code places
-   gave the following (``signoff sim signoff/junco.toml model --corner C``, commit 2be6e4c,
+   gave the following (``signoff sim signoff/junco.toml model --corner C``, commit 98aae4a,
    the model and the extracted core at the same corner). At the start of this change the
    bench's four steps at slow_hot gave 21.7%.
 
@@ -205,7 +205,7 @@ Model loop delay early at slow_hot
         - 61.1
         - 9.85
       * - slow_hot
-        - 1.41
+        - 1.39
         - 8
         - 67.3, 1.2
         - 60.9
