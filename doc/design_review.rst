@@ -331,3 +331,68 @@ thresholds. Whole-converter cases were run beside the project's benches.
        input timing.
      - Not yet covered. A deck of the project's own will put comparator decisions at
        every offset from the clock edges at slow_hot.
+
+Review of the power landing
+---------------------------
+
+The converter after its power work, with the controller's clocks gated and the references'
+current cut, was read again with its benches, and the loop-delay bench was run with its
+input moved to other codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - The model's loop delay missed the transistors' by 21.8% at slow_hot, where at one
+       clock phase the model's up comparator decided about 5 ns early and took the
+       earlier clock edge. The row had been met at 0.98%.
+     - the model no longer stood for the transistors at the slow corner
+     - The comparator's delay decks stepped the residue in 1 ns, while the residue
+       reaches the comparators as the amplifier's step response, on which the comparator
+       decides later than one pole and a delay fitted to steps predict. The delay decks
+       now take the loop delay's own steps shaped by the residue deck's pole, and the
+       model's array delivers the units and the fine tap each after its own settling.
+     - Row model_loop_delay_agreement at every corner (model bench, steps at codes 128
+       and 129, 136 and 137, 143 and 144 in both directions at all four quarters of a
+       clock).
+   * - G2
+     - The loop-delay bench stepped only between codes 128 and 129. The string's middle
+       tap settles slowest and the thermometer boundary moves a unit.
+     - unmeasured margin on loop_delay_8b and the 6-bit stretch row
+     - The bench steps at the three places in both modes.
+     - LOOPDELAY_G2
+   * - G3
+     - The power bench counted the current that vrefn sinks as a credit of 1.14 uW.
+     - a row must count what a user pays
+     - Each reference's power counts at zero or above, in the power bench and the energy
+       deck.
+     - Rows static_power and static_power_6b (power bench).
+   * - G4
+     - rst_n reached every flop of the controller directly, so a release near a clock
+       edge could let some flops leave reset a clock before others, and the datasheet did
+       not say how rst_n may be released.
+     - a wrong start-up state in a user's chip
+     - rst_n is asserted at once and released through a two-flop synchroniser on clk,
+       whose output resets every flop, those on the gated clocks included. The datasheet
+       states it.
+     - Row controller_bench (logic bench, cases release0 to release7, rst_n released at
+       eight offsets across one clock, the first in the instant of an edge, the samples
+       and output traces of the eight runs compared line by line, each differing line a
+       failure, and in every case park falling 66 clocks after the first edge after each
+       rise of rst_n). The flow rows at both corners time the synchronised reset from clk
+       to every flop, with rst_n an asynchronous input.
+   * - G5
+     - The 30-sample trim and droop figures, the energy-per-sample curve and the string's
+       tap wire estimate of 3 fF dated from before the string became five times longer.
+     - the record did not describe the design
+     - The tap wire estimate is 10 fF, the longest route of the present string. The
+       30-sample runs and the energy curve were run again on the present design.
+     - ``make mismatch30`` and the activity curve, both on 2026-12-24, recorded in the
+       design notes and the datasheet. One trim run of the 60 (fast_hot sample 18) stopped
+       on a time step too small and has no figure, as finding E6 describes.
