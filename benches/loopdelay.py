@@ -1,9 +1,12 @@
-"""Loop delay over eight clock phases, both directions and both modes, for one corner.
+"""Loop delay over eight clock phases, both directions and both modes, at three code places,
+for one corner.
 
-Two decks run side by side, one thread each. The 6-bit deck steps the input up and back
-down at eight phases across one clock, then changes to 8-bit mode through a refresh and
-takes one 8-bit step. The 8-bit deck steps at eight phases too, then idles until the
-periodic refresh is armed and takes one more step, whose sample starts that refresh.
+One deck powers up in 6-bit mode and steps the input up and back down at eight phases across
+one clock at each 6-bit place. It then changes to 8-bit mode through a refresh, takes one
+8-bit step, and steps at each 8-bit place in the same way. It idles until the periodic
+refresh is armed and takes one more step, whose sample starts that refresh. The bench fails
+if a refresh falls inside a timed step's window or a step does not move between the codes
+of its place.
 """
 
 import math
@@ -20,101 +23,183 @@ LSB = 0.6 / 128
 CLOCK = 125e-9
 FIRST_EDGE = 50e-9
 PHASES = 8
+# The lower code of each place's pair, in the order stepped: the present codes, the
+# string's middle tap and the thermometer boundary, at each mode's own step.
+PLACES = {6: (128, 136, 140), 8: (136, 143, 128)}
 # pairs of steps begin after the power-up refresh and the walk refresh 16 clocks after it
 FIRST_PAIR = 15e-6
-PAIR = 5e-6
-DOWN_AFTER = 2.5e-6
-RETURN_AFTER = 4.5e-6
-RETURN_TIME = 0.4e-6
-# the periodic refresh is armed 150 us after the walk refresh ends (near 13.3 us)
-REFRESH_STEP = 170e-6
-# after the 6-bit steps the input moves back inside the 8-bit window, then the mode changes
-MOVE_IN = 55.5e-6
-MODE_CHANGE = 57e-6
-MODE_STEP = 60e-6
+# The up and down windows, each 1 us, hold a delay up to the 8-bit limit, and a step that
+# has not settled by the end of its window fails the bench. The return ends 0.175 us
+# before the next pair, and the delays at 128 and 129 came out within 0.3 ns of those of
+# 5 us pairs.
+PAIR = 2.375e-6
+DOWN_AFTER = 1e-6
+RETURN_AFTER = 2e-6
+RETURN_TIME = 0.2e-6
+# The input jumps between places and the loop slews one step every 3 clocks, which takes
+# fewer Newton iterations than a ramp that it tracks. A jump takes at most 8 steps, half a
+# walk, and the next jump waits until the loop has stopped, so that its first step starts a
+# new run. A move down jumps to the down level and then returns, so that the loop stops on
+# the place's lower code.
+JUMP_STEPS = 8
+JUMP_SETTLE = 0.5e-6
+MOVE_SETTLE = 1e-6
+# a refresh that ends within this of a timed step still blinds or disturbs it
+REFRESH_CLEAR = 1e-6
+# After the 6-bit places the input moves back inside the 8-bit window, then the mode
+# changes, and the 8-bit step follows with a window up to the next jump.
+MOVE_IN_BEFORE = 4.5e-6
+MODE_CHANGE_BEFORE = 3e-6
+MODE_WINDOW = 1.5e-6
+# The mode change's refresh ends about 0.8 us after the mode pin moves, and the periodic
+# refresh is armed 150 us after that.
+REFRESH_ARMED = 150.8e-6
+REFRESH_MARGIN = 1.5e-6
 EDGE = 1e-9
 # The harness's guard, a breakpoint 1 ns before every clock edge, costs 12 time points a
-# clock even where nothing moves. The 8-bit deck idles from its last return until the
-# refresh step, where no step across a clock edge is rejected, so its guard stops there
-# (6 points a clock) and starts again ahead of the step.
-GUARD_OFF = 57e-6
-GUARD_ON = REFRESH_STEP - 2e-6
+# clock even where nothing moves. Where no step across a clock edge is rejected it stops
+# (6 points a clock): in the power-up hold, from the settled supply and mode pin to shortly
+# before the power-up refresh ends, in the settled tail of each timed step and the return
+# after it, and in the idle stretch from the last return to mid-scale until shortly before
+# the refresh step. Each timed step keeps the guard for 0.9 us, past its decision and the
+# move of the array for any delay within the 1 us limit.
+POWER_UP_QUIET = (3.5e-6, 10.25e-6)
+GUARD_BEFORE = 20e-9
+GUARD_AFTER = 0.9e-6
+GUARD_LEAD = 2e-6
 
 
-def step_times(bits):
-    """(time, direction) of every step of one deck, with the threshold it crosses."""
-    lsb = LSB * (1 if bits == 8 else 4)
-    steps = []
+def whole_clocks(time):
+    """The first time at or after time that lies a whole number of clocks after FIRST_PAIR,
+    so that a place's phase 0 falls where the first place's does."""
+    return FIRST_PAIR + math.ceil((time - FIRST_PAIR) / CLOCK - 1e-6) * CLOCK
+
+
+def unit(bits):
+    return 1 if bits == 8 else 4
+
+
+def levels(bits, code):
+    """The low, high and down levels of the input at a place, in volts: 0.5 step above the
+    place's lower code, 0.25 step past its up threshold and 0.25 step past its down one."""
+    step = LSB * unit(bits)
+    offset = (code - 128) * LSB
+    return offset + 0.5 * step, offset + 1.25 * step, offset - 0.25 * step
+
+
+def move(points, bits, code, level, place, time):
+    """Jumps of the input from code and level to the low level of place, from time. Returns
+    the time after the last jump, or after the return of a move down."""
+    while code != place:
+        jump = max(-JUMP_STEPS * unit(bits), min(JUMP_STEPS * unit(bits), place - code))
+        code += jump
+        target = levels(bits, code)[0 if jump > 0 else 2]
+        points += [(time, level), (time + EDGE, target)]
+        time += abs(jump) // unit(bits) * 3 * CLOCK + JUMP_SETTLE
+        level = target
+    low = levels(bits, place)[0]
+    if level != low:
+        points += [(time, level), (time + RETURN_TIME, low)]
+        time += RETURN_TIME
+    return time
+
+
+def pairs(points, steps, bits, place, start):
+    """An up and a down step at each phase at one place from start. Returns the time after
+    the last pair."""
+    low, high, down = levels(bits, place)
+    upper = place + unit(bits)
     for phase in range(PHASES):
-        start = FIRST_PAIR + FIRST_EDGE + phase * (PAIR + CLOCK / PHASES)
-        steps.append((start, "up", phase))
-        steps.append((start + DOWN_AFTER, "down", phase))
-    return lsb, steps
+        time = start + FIRST_EDGE + phase * (PAIR + CLOCK / PHASES)
+        following = time + PAIR + (CLOCK / PHASES if phase + 1 < PHASES else 0)
+        steps.append(dict(bits=bits, time=time, direction="up", phase=phase, place=place, start=place,
+                          end=upper, window=time + DOWN_AFTER, next=time + DOWN_AFTER))
+        steps.append(dict(bits=bits, time=time + DOWN_AFTER, direction="down", phase=phase, place=place,
+                          start=upper, end=place, window=time + RETURN_AFTER, next=following))
+        points += [(time, low), (time + EDGE, high), (time + DOWN_AFTER, high),
+                   (time + DOWN_AFTER + EDGE, down), (time + RETURN_AFTER, down),
+                   (time + RETURN_AFTER + RETURN_TIME, low)]
+    return time + PAIR
 
 
-def input_wave(bits):
-    """PWL points of the differential input, in volts, with the single 8-bit step that
-    follows the sweep."""
-    lsb, steps = step_times(bits)
-    low, high, down = 0.5 * lsb, 1.25 * lsb, -0.25 * lsb
-    points = [(0, low)]
-    for time, direction, _ in steps:
-        if direction == "up":
-            points += [(time, low), (time + EDGE, high)]
-        else:
-            points += [(time, high), (time + EDGE, down)]
-            back = time - DOWN_AFTER + RETURN_AFTER
-            points += [(back, down), (back + RETURN_TIME, low)]
-    if bits == 6:
-        points += [(MOVE_IN, low), (MOVE_IN + RETURN_TIME, 0.5 * LSB)]
-    single = single_step(bits)
-    return points + [(single, 0.5 * LSB), (single + EDGE, 1.25 * LSB)]
+def schedule():
+    """The input's PWL points, every timed step, the times of the mode change, of the 8-bit
+    step after it and of the refresh step, and the time after the last move.
+
+    Each step is a dict of its mode, time, direction, phase, place, the codes it moves
+    between, the end of its window and the input's next move."""
+    points = [(0, levels(6, 128)[0])]
+    steps = []
+    code, level, time = 128, points[0][1], FIRST_PAIR
+    for place in PLACES[6]:
+        moved = move(points, 6, code, level, place, time)
+        start = whole_clocks(moved + MOVE_SETTLE) if moved > time else time
+        time = pairs(points, steps, 6, place, start)
+        code, level = place, levels(6, place)[0]
+    moved = move(points, 6, code, level, 128, time)
+    mode_step = whole_clocks(moved + MOVE_IN_BEFORE + 0.25e-6)
+    mode_change = mode_step - MODE_CHANGE_BEFORE
+    move_in = mode_step - MOVE_IN_BEFORE
+    points += [(move_in, levels(6, 128)[0]), (move_in + RETURN_TIME, 0.5 * LSB),
+               (mode_step, 0.5 * LSB), (mode_step + EDGE, 1.25 * LSB)]
+    code, level, time = 129, 1.25 * LSB, mode_step + MODE_WINDOW
+    for place in PLACES[8]:
+        moved = move(points, 8, code, level, place, time)
+        time = pairs(points, steps, 8, place, whole_clocks(moved + MOVE_SETTLE))
+        code, level = place, levels(8, place)[0]
+    refresh_step = whole_clocks(mode_change + REFRESH_ARMED + REFRESH_MARGIN)
+    points += [(refresh_step, 0.5 * LSB), (refresh_step + EDGE, 1.25 * LSB)]
+    return points, steps, mode_change, mode_step, refresh_step, time
 
 
-def single_step(bits):
-    return MODE_STEP if bits == 6 else REFRESH_STEP
-
-
-def idle_guard():
-    """The clock guard of harness.sp with no corners in the 8-bit deck's idle stretch."""
+def guard(quiet):
+    """The clock guard of harness.sp with no corners inside the quiet stretches, each a
+    (start, end) pair in time order, and repeating from the end of the last."""
     first = FIRST_EDGE - 0.5e-9
-    corners = int((GUARD_OFF - first) / (CLOCK / 2)) + 1
-    points = " ".join(f"{first + index * CLOCK / 2:.10g} {index % 2}" for index in range(corners + 1))
-    restart = first + math.ceil((GUARD_ON - first) / CLOCK) * CLOCK
+    restart = first + math.ceil((quiet[-1][1] - first) / CLOCK) * CLOCK
+    corners = [first + index * CLOCK / 2 for index in range(round((restart - first) / (CLOCK / 2)))]
+    points = " ".join(f"{time:.10g} {index % 2}" for index, time in enumerate(corners)
+                      if not any(start < time < end for start, end in quiet))
     return [f"vclock_guard clock_guard 0 pwl({points})",
             "rclock_guard clock_guard 0 1meg",
-            f"vclock_guard_refresh clock_guard_refresh 0 pwl(0 0 62.5n 1 125n 0) td={restart:.10g} r=0",
-            "rclock_guard_refresh clock_guard_refresh 0 1meg"]
+            f"vclock_guard_repeat clock_guard_repeat 0 pwl(0 0 62.5n 1 125n 0) td={restart:.10g} r=0",
+            "rclock_guard_repeat clock_guard_repeat 0 1meg"]
 
 
-def deck(name, bits, end):
+ARRAY = [f"therm{index}" for index in range(15)] + [f"fine{tap}" for tap in range(16)]
+NODES = ["v(input)", "v(park)", "v(ota_rst)", "v(vdd)"] + [f"v({pin})" for pin in ARRAY]
+
+
+def deck(name, end):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     harness = flattened(ROOT / "benches" / "harness.sp").replace("$ROOT", str(ROOT))
-    guard = []
-    if bits == 8:
-        harness = without_drives(harness, "clock_guard")
-        guard = idle_guard()
-    wave = " ".join(f"{time:.6g} {value:.6g}" for time, value in input_wave(bits))
+    harness = without_drives(harness, "clock_guard")
+    points, steps, mode_change, _, refresh_step, last = schedule()
+    quiet = [POWER_UP_QUIET] + [(item["time"] + GUARD_AFTER, item["next"] - GUARD_BEFORE) for item in steps
+                                if item["next"] - GUARD_BEFORE > item["time"] + GUARD_AFTER]
+    quiet.append((last + MOVE_SETTLE, refresh_step - GUARD_LEAD))
+    wave = " ".join(f"{time:.10g} {value:.6g}" for time, value in points)
+    residue = "(v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2"
     return "\n".join([
-        f"* junco-level loop delay, {bits}-bit mode",
+        "* junco-level loop delay",
         header,
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         flattened(ROOT / "spice" / "junco_level.sp"),
-        f".param ramp=2u clock_start={FIRST_EDGE} release=2.5u mode6={int(bits == 6)} mode_time={MODE_CHANGE if bits == 6 else 1}",
+        f".param ramp=2u clock_start={FIRST_EDGE} release=2.5u mode6=1 mode_time={mode_change:.10g}",
         ".param tu4=0 tu3=0 tu2=0 tu1=0 tu0=0 td4=0 td3=0 td2=0 td1=0 td0=0",
         harness,
-        *guard,
+        *guard(sorted(quiet)),
         f"vinput input 0 pwl({wave})",
         "binp inp_source 0 v = {vcm} + 0.5*v(input)",
         "binn inn_source 0 v = {vcm} - 0.5*v(input)",
-        ".save v(input) v(park) v(vdd) v(xdut.xfrontend.outp) v(xdut.xfrontend.outn)",
-        f".tran 20n {end:.6g}",
+        f".save {' '.join(NODES)} v(xdut.xfrontend.outp) v(xdut.xfrontend.outn)",
+        f".tran 20n {end:.10g}",
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt v(input) v(park) v(vdd) (v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2",
-        "rusage time",
+        f"wrdata {name}.txt {' '.join(NODES)} {residue}",
+        "rusage all",
         ".endc",
         ".end",
     ])
@@ -136,68 +221,111 @@ def crossing(time, wave, level, after, before, rising, last):
     return time[k] + fraction * (time[k + 1] - time[k])
 
 
-def delays(bits, data, name):
+def read(folder, name):
+    """The deck's waveforms: time, input, residue, the code that the array shows and whether
+    a refresh holds the array or the reset switches."""
+    data = columns(folder, name, 1 + len(NODES) + 1, "time, input, park, ota_rst, vdd, the array drives and residue")
+    time, wave, park, reset, vdd = data[:5]
+    high = data[5:5 + len(ARRAY)] > vdd.max() / 2
+    units, taps = high[:15], high[15:]
+    # the taps are one-hot once the controller drives them; code_at reads -1 elsewhere
+    code = numpy.where(taps.sum(axis=0) == 1, 16 * units.sum(axis=0) + numpy.argmax(taps, axis=0), -1)
+    refresh = (park > vdd.max() / 2) | (reset > vdd.max() / 2)
+    return dict(time=time, wave=wave, residue=data[-1], code=code, refresh=refresh, park=park, vdd=vdd)
+
+
+def refreshes(data):
+    """Start times of every refresh after power-up."""
+    rising = numpy.nonzero(data["refresh"][1:] & ~data["refresh"][:-1])[0]
+    return data["time"][rising + 1]
+
+
+def clear(data, name, after, before, what):
+    """Fail when a refresh holds the array or the reset switches between after and before."""
+    inside = (data["time"] >= after) & (data["time"] <= before)
+    if data["refresh"][inside].any():
+        first = data["time"][inside][numpy.argmax(data["refresh"][inside])]
+        raise SimulationError(f"{name}: a refresh at {1e6 * first:.3f} us falls inside the window of {what}")
+
+
+def code_at(data, time):
+    """The code that the array shows at time, -1 where the fine taps are not one-hot."""
+    return int(data["code"][max(numpy.searchsorted(data["time"], time) - 1, 0)])
+
+
+def delays(data, name):
     """Loop delay of each step in us, timed from the input's threshold crossing to the
-    residue settled within 0.25 LSB of its new level."""
-    time, wave, _, _, residue = data
-    lsb, steps = step_times(bits)
+    residue settled within 0.25 LSB of its new level, keyed by mode, place, direction and
+    phase."""
+    time, wave, residue = data["time"], data["wave"], data["residue"]
     found = {}
-    for start, direction, phase in steps:
-        up = direction == "up"
-        threshold = lsb if up else 0.0
-        band = 0.5 * lsb if up else -0.5 * lsb
-        window = start + (DOWN_AFTER if up else RETURN_AFTER - DOWN_AFTER)
+    for item in schedule()[1]:
+        start, window, up = item["time"], item["window"], item["direction"] == "up"
+        step = LSB * unit(item["bits"])
+        what = f"the {item['bits']}-bit {item['direction']} step from code {item['start']} at phase {item['phase']}"
+        clear(data, name, start - REFRESH_CLEAR, window, what)
+        before, after = code_at(data, start), code_at(data, window)
+        if (before, after) != (item["start"], item["end"]):
+            raise SimulationError(f"{name}: {what} moved from code {before} to {after}, not to {item['end']}")
+        offset = (item["place"] - 128) * LSB
+        threshold = offset + (step if up else 0.0)
+        band = 0.5 * step if up else -0.5 * step
         crossed = crossing(time, wave, threshold, start, window, up, False)
         settled = crossing(time, residue, band, start, window, not up, True)
         if crossed is None or settled is None:
-            raise SimulationError(f"{name}: the {direction} step at phase {phase} never settled")
-        found[(direction, phase)] = 1e6 * (settled - crossed)
+            raise SimulationError(f"{name}: {what} did not settle within its window of "
+                                  f"{1e6 * (window - start):.3f} us")
+        found[(item["bits"], item["place"], item["direction"], item["phase"])] = (1e6 * (settled - crossed), item)
     return found
 
 
-def single(bits, data, name):
-    """Delay of the 8-bit step after the sweep, and its residue when the array parks against
-    the settled 0.25 LSB. The refresh that follows the 8-bit deck's step parks the array, so
-    that step is timed to its first settling."""
-    time, wave, park, vdd, residue = data
-    end = time[-1]
-    start = single_step(bits)
+def single(data, name, start, end, refresh):
+    """Delay of an 8-bit step from code 128 to 129 outside the places, and for the refresh
+    step its residue when the array parks against the settled 0.25 LSB. The refresh that
+    follows that step parks the array, so it is timed to its first settling."""
+    time, wave, residue = data["time"], data["wave"], data["residue"]
+    what = "the step that should start the periodic refresh" if refresh else "the 8-bit step after the mode change"
+    clear(data, name, start - REFRESH_CLEAR, start if refresh else end, what)
+    # the refresh that follows the refresh step parks the array on mid-scale again
+    shown = data["code"][(time > start) & (time < end)]
+    if code_at(data, start) != 128 or (129 not in shown if refresh else code_at(data, end) != 129):
+        raise SimulationError(f"{name}: {what} did not move from code 128 to 129")
     crossed = crossing(time, wave, LSB, start, end, True, False)
-    settled = crossing(time, residue, 0.5 * LSB, start + EDGE, end, False, bits == 6)
+    settled = crossing(time, residue, 0.5 * LSB, start + EDGE, end, False, not refresh)
     if crossed is None or settled is None:
-        raise SimulationError(f"{name}: the 8-bit step after the sweep never settled")
-    if bits == 6:
+        raise SimulationError(f"{name}: {what} never settled")
+    if not refresh:
         return 1e6 * (settled - crossed), None
-    parked = crossing(time, park, vdd.max() / 2, start, end, True, False)
+    parked = crossing(time, data["park"], data["vdd"].max() / 2, start, end, True, False)
     if parked is None:
-        raise SimulationError(f"{name}: no refresh followed the step that should start it")
+        raise SimulationError(f"{name}: no refresh followed {what}")
     at_park = numpy.interp(parked - 2e-9, time, residue)
     return 1e6 * (settled - crossed), abs(at_park / LSB - 0.25)
 
 
+def phase_of(time):
+    """Eighths of a clock from the swept steps' phase 0 to time."""
+    return round((time - FIRST_PAIR - FIRST_EDGE) / (CLOCK / PHASES), 6) % PHASES
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    runs = {"steps6": (6, MODE_STEP + 2e-6), "steps8": (8, REFRESH_STEP + 4e-6)}
-    started = {}
-    for name, (bits, end) in runs.items():
-        (folder / f"{name}.sp").write_text(deck(name, bits, end))
-        log = open(folder / f"{name}.log", "w")
-        started[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                          stderr=subprocess.STDOUT), log)
-    for name, (process, log) in started.items():
-        process.wait()
-        log.close()
-        check(name, process.returncode, (folder / f"{name}.log").read_text())
+    _, _, _, mode_step, refresh_step, _ = schedule()
+    end = refresh_step + 2e-6
+    (folder / "steps.sp").write_text(deck("steps", end))
+    with open(folder / "steps.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "steps.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    check("steps", done.returncode, (folder / "steps.log").read_text())
 
-    found, after = {}, {}
-    for name, (bits, _) in runs.items():
-        data = columns(folder, name, 5, "time, input, park, vdd and residue")
-        found[bits] = delays(bits, data, name)
-        after[bits] = single(bits, data, name)
+    data = read(folder, "steps")
+    found = delays(data, "steps")
+    mode_change, _ = single(data, "steps", mode_step, mode_step + MODE_WINDOW, False)
+    refresh, settled = single(data, "steps", refresh_step, end, True)
+    print("note: refreshes start at " + ", ".join(f"{1e6 * start:.3f}" for start in refreshes(data)) + " us")
     for bits in (6, 8):
+        # every phase at the present codes for the datasheet's curve, as notes and not figures
         for direction in ("up", "down"):
-            delay = {phase: found[bits][(direction, phase)] for phase in range(PHASES)}
-            # every phase for the datasheet's curve, as notes and not figures
+            delay = {phase: found[(bits, 128, direction, phase)][0] for phase in range(PHASES)}
             for phase in range(PHASES):
                 print(f"note: {bits}-bit {direction} step at phase {phase} settles {delay[phase]:.4f} us after its crossing")
             worst = max(delay, key=delay.get)
@@ -205,12 +333,35 @@ def main():
             print(f"delay_{bits}{short}_us = {delay[worst]:.4f}")
             print(f"delay_{bits}{short}_phase = {worst}")
             print(f"delay_{bits}{short}_spread_us = {delay[worst] - min(delay.values()):.4f}")
-    mode_change, _ = after[6]
-    refresh, settled = after[8]
+        # the other places in a form that the datasheet's curve does not read
+        for place in sorted(PLACES[bits]):
+            if place == 128:
+                continue
+            for direction in ("up", "down"):
+                for phase in range(PHASES):
+                    delay, item = found[(bits, place, direction, phase)]
+                    print(f"note: {bits}-bit {direction} step from code {item['start']} to {item['end']}, "
+                          f"phase {phase}, settles {delay:.4f} us after its crossing")
+        for place in sorted(PLACES[bits]):
+            worst = max(delay for (mode, at, _, _), (delay, _) in found.items() if (mode, at) == (bits, place))
+            print(f"delay_{bits}b_at{place}_us = {worst:.4f}")
+
+        candidates = [(delay, item["start"], item["end"], item["time"], "")
+                      for (mode, _, _, _), (delay, item) in found.items() if mode == bits]
+        if bits == 8:
+            candidates += [(mode_change, 128, 129, mode_step, "the step after the mode change, "),
+                           (refresh, 128, 129, refresh_step, "the step that starts the periodic refresh, ")]
+        delay, start, end, time, kind = max(candidates)
+        phase = phase_of(time)
+        print(f"note: worst {bits}-bit step: {kind}from code {start} to {end}, "
+              f"{'up' if end > start else 'down'}, phase {phase:.1f}, {delay:.4f} us")
+        print(f"delay_{bits}b_us = {delay:.4f}")
+        print(f"delay_{bits}b_from_code = {start}")
+        print(f"delay_{bits}b_to_code = {end}")
+        print(f"delay_{bits}b_up = {int(end > start)}")
+        print(f"delay_{bits}b_phase = {phase:.1f}")
     print(f"delay_8mode_change_us = {mode_change:.4f}")
     print(f"delay_8refresh_us = {refresh:.4f}")
-    print(f"delay_6b_us = {max(found[6].values()):.4f}")
-    print(f"delay_8b_us = {max(max(found[8].values()), mode_change, refresh):.4f}")
     print(f"settled_at_park_lsb = {settled:.4f}")
     return 0
 
