@@ -266,7 +266,8 @@ def delays(data, name):
         clear(data, name, start - REFRESH_CLEAR, window, what)
         before, after = code_at(data, start), code_at(data, window)
         if (before, after) != (item["start"], item["end"]):
-            raise SimulationError(f"{name}: {what} moved from code {before} to {after}, not to {item['end']}")
+            raise SimulationError(f"{name}: {what} moved from code {before} to {after}, "
+                                  f"not from {item['start']} to {item['end']}")
         offset = (item["place"] - 128) * LSB
         threshold = offset + (step if up else 0.0)
         band = 0.5 * step if up else -0.5 * step

@@ -399,6 +399,42 @@ Loop-delay step inside the walk refresh
    crossing at typ. The steps now start at 15 us, after that refresh. A crossing that meets
    a refresh is the case of review finding D7 and is not yet covered.
 
+Loop delay at one code
+   The loopdelay bench stepped only between codes 128 and 129, string taps 0 and 1, while
+   the 640 kOhm string's middle tap settles slowest and a unit moves at the thermometer
+   boundary. Its one deck now powers up in 6-bit mode and steps up and down at eight phases
+   at 128 and 132, 136 and 140, and 140 and 144, changes to 8-bit mode and steps at 136 and
+   137, 143 and 144, and 128 and 129, and then takes the refresh step. The bench fails if a
+   refresh falls inside a timed step's window or in the microsecond before it, or if a step
+   does not move between its place's codes. At slow_hot the worst 8-bit step is the down
+   step from 137 to 136 at phase 3, 0.665 us, against 0.651 us at 129 to 128 and 0.591 us
+   at 144 to 143. At slow_cold 137 to 136 is the worst too (0.561 us against 0.546 us), and
+   at typ and fast_hot 129 to 128 stays the worst (0.559 and 0.526 us), with the place at
+   136 and 137 within 1.3 ns. The worst 6-bit step is 132 to 128 at every corner (0.566 us
+   at slow_hot), with the place at 136 and 140 within 0.3 ns of it and the one at 140 and
+   144 0.04 to 0.05 us faster. The delays at 128 and 129 came out within 0.3 ns of the
+   bench at one place at slow_hot and fast_hot (``signoff sim signoff/junco.toml loopdelay
+   --corner CORNER`` at each corner on 2026-12-24, extracted core).
+
+A move down that stopped one code high
+   The first deck with three places ramped the input down from the thermometer boundary to
+   mid-scale at 2 LSB/us and returned as soon as the ramp reached the down level. The loop
+   lagged the ramp by a step, the last down crossing held its overdrive for about 0.2 us,
+   inside the blanking of the step before, and the loop stopped at 129. The refresh step
+   then did not move from 128 to 129 and the bench failed on its code check at slow_hot.
+   The input now jumps between places, and a move down returns only after the loop has
+   slewed to the place's code.
+
+Cost of the three places
+   With 2.75 us pairs and ramps between places the three places took about 1.9 times the
+   CPU of the bench at one place at slow_hot. Pairs of 19 clocks with 1 us windows, jumps of at
+   most 8 steps in place of ramps, and the clock guard off in the power-up hold and in each
+   step's tail from 0.9 us brought the bench to 1.65 times the Newton iterations of the
+   bench at one place (87744 against 53034 at slow_hot, 89411 against 54000 at fast_hot).
+   Run side by side at slow_hot the two took 545 s and 316 s of CPU (1.73 times) and 9.1
+   and 3.3 minutes of wall time. Each timed step costs about 550 iterations wherever it
+   stands, and two decks side by side took as many iterations as one deck (88215).
+
 Operating point of the droop bench
    With the supply at zero and the references and input already on, the switches' wells
    are forward biased, and ngspice reached that operating point only through gmin stepping
