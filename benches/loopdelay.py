@@ -57,13 +57,13 @@ REFRESH_ARMED = 150.8e-6
 REFRESH_MARGIN = 1.5e-6
 EDGE = 1e-9
 # The harness's guard, a breakpoint 1 ns before every clock edge, costs 12 time points a
-# clock even where nothing moves. Where no step across a clock edge is rejected it stops
-# (6 points a clock): in the power-up hold, from the settled supply and mode pin to shortly
-# before the power-up refresh ends, in the settled tail of each timed step and the return
-# after it, and in the idle stretch from the last return to mid-scale until shortly before
-# the refresh step. Each timed step keeps the guard for 0.9 us, past its decision and the
-# move of the array for any delay within the 1 us limit.
-POWER_UP_QUIET = (3.5e-6, 10.25e-6)
+# clock even where nothing moves. Where no step across a clock edge is rejected it stops (6
+# points a clock): in the power-up hold, from 1.5 us after the release of reset, when the
+# mode select has settled, to shortly before the power-up refresh ends, in the settled tail
+# of each timed step and the return after it, and in the idle stretch from the last return
+# to mid-scale until shortly before the refresh step. Each timed step keeps the guard for
+# 0.9 us, past its decision and the move of the array for any delay within the 1 us limit.
+POWER_UP_QUIET = (4e-6, 10.25e-6)
 GUARD_BEFORE = 20e-9
 GUARD_AFTER = 0.9e-6
 GUARD_LEAD = 2e-6
