@@ -365,8 +365,13 @@ input moved to other codes.
      - The loop-delay bench stepped only between codes 128 and 129. The string's middle
        tap settles slowest and the thermometer boundary moves a unit.
      - unmeasured margin on loop_delay_8b and the 6-bit stretch row
-     - The bench steps at the three places in both modes.
-     - LOOPDELAY_G2
+     - The bench steps at the present codes, the middle tap and the thermometer boundary,
+       both directions, eight phases, both modes (128 and 129, 136 and 137, 143 and 144 in
+       8-bit mode, 128 and 132, 136 and 140, 140 and 144 in 6-bit mode), and the rows take
+       the worst step. It prints the codes, direction and phase of each mode's worst step
+       and the worst at each place, and fails if a refresh falls in a timed step's window
+       or a step misses its codes.
+     - Rows loop_delay_8b and loop_delay_6b (loopdelay bench at every corner).
    * - G3
      - The power bench counted the current that vrefn sinks as a credit of 1.14 uW.
      - a row must count what a user pays
