@@ -13,15 +13,16 @@ class SimulationError(Exception):
     pass
 
 
-def drives(pins, schedule, vdd, resistance=None):
+def drives(pins, schedule, vdd, resistance=None, digits=6):
     """PWL sources for logic pins from (time, state) pairs with 1 ns edges, each through a
-    controller pin's resistance when one is given. pins holds (name, level of a state)."""
+    controller pin's resistance when one is given. pins holds (name, level of a state).
+    Times past 100 us need more than six digits to keep their 1 ns edges."""
     lines = []
     for pin, level in pins:
         points = [f"0 {level(schedule[0][1]) * vdd:.6g}"]
         for (time, state), (_, before) in zip(schedule[1:], schedule[:-1]):
             if level(state) != level(before):
-                points.append(f"{time:.6g} {level(before) * vdd:.6g} {time + EDGE:.6g} {level(state) * vdd:.6g}")
+                points.append(f"{time:.{digits}g} {level(before) * vdd:.6g} {time + EDGE:.{digits}g} {level(state) * vdd:.6g}")
         if resistance:
             lines += [f"v{pin} {pin}_drive 0 pwl({' '.join(points)})", f"r{pin} {pin}_drive {pin} {resistance}"]
         else:
@@ -29,11 +30,11 @@ def drives(pins, schedule, vdd, resistance=None):
     return lines
 
 
-def code_drives(schedule, vdd, resistance=None):
+def code_drives(schedule, vdd, resistance=None, digits=6):
     """Drives of therm and fine from (time, code) pairs."""
     pins = [(f"therm{unit}", lambda code, unit=unit: int(code // 16 > unit)) for unit in range(15)]
     pins += [(f"fine{tap}", lambda code, tap=tap: int(code % 16 == tap)) for tap in range(16)]
-    return drives(pins, schedule, vdd, resistance)
+    return drives(pins, schedule, vdd, resistance, digits)
 
 
 def without_drives(deck, pins):

@@ -239,10 +239,11 @@ def droop_wave(point, code):
     """Time from the start of the hold in us and the residue's change in LSB."""
     path = point.file(f"droop_code{code}.txt")
     data = two_columns(path, "time and residue")
-    deck = point.file("run.sp").read_text(errors="replace")
-    opened = re.findall(r"(?im)^\.param\b.*?\bopened\s*=\s*(\S+)", deck)
+    # the bench's own deck, or run.sp in a run of the deck that ran each code from power-up
+    deck = point.file("droop.sp" if (point.folder / "droop.sp").is_file() else "run.sp")
+    opened = re.findall(r"(?im)^\.param\b.*?\bopened\s*=\s*(\S+)", deck.read_text(errors="replace"))
     if not opened:
-        raise Missing(f"{point.folder}/run.sp sets no opened")
+        raise Missing(f"{deck} sets no opened")
     start = seconds(opened[-1]) * 1e6 + HOLD_START_US
     time, residue = data[:, 0] * 1e6 - start, data[:, 1]
     inside = (time >= 0) & (time <= HOLD_US)
