@@ -566,6 +566,82 @@ Operating point of the droop bench
    charge with the supply ramp (uic), and no run log shows an operating-point message. At
    fast_hot sample 3 the figure is the same either way (0.11536 LSB).
 
+Droop bench in one transient
+   The droop deck ran each of its three codes in a transient of its own from zero charge,
+   and each supply ramp took more time points than a 200 us hold. benches/droop.py now
+   ramps the supply once and holds codes 128, 8 and 248 in turn in one transient. Code 128
+   follows the opening of the reset switches at power-up as before. Each later code follows
+   a refresh: the array parks and the reset switches close together, as at power-up, the
+   input moves to the code's level while C_IN is parked, and 2 us later the switches open
+   and the array and C_IN return half a clock after them. Each hold runs 200 us from 3 us
+   after its opening, and droop_code8.txt, droop_code128.txt and droop_code248.txt hold
+   each code's residue with its time moved so that every hold starts 3 us after the first
+   opening, as doc/figures/curves.py reads them.
+
+   Against the three transients on the same samples (``signoff sim signoff/junco.toml droop
+   --corner CORNER --samples N`` with each deck on 2026-12-24, extracted core), the figures
+   moved as follows, the three transients at fast_hot and slow_cold being the 30-sample run
+   of Mismatch runs outside CI. Of the CI samples the worst stays fast_hot sample 2, 0.0624
+   LSB with either deck, and of the 30 at fast_hot sample 26, 0.1143 LSB against 0.1142.
+   At slow_cold each node leaks about 0.2 pA and droop is at the bench's floor (Droop hold
+   at a 200 ns step). Half of its 90 per-code figures moved by 0.00013 LSB or less and 5
+   by more than 0.001 LSB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner, samples
+        - largest droop change (LSB)
+        - largest residue change (LSB)
+      * - fast_hot, 1 to 30
+        - 0.0005
+        - 0.0003
+      * - typ, 1 to 4
+        - 0.0004
+        - 0.0001
+      * - slow_hot, 1 and 2
+        - 0.0008
+        - 0.0001
+      * - slow_cold, 1 to 30
+        - 0.0022, at droops of 0.017 LSB or less
+        - 0.0001
+
+   Run side by side with the three transients on one sample, ngspice took 29.9 s against
+   35.9 s at typ, 29.1 s against 39.0 s at fast_hot and 36.7 s against 57.2 s at slow_cold,
+   with 5316, 5851 and 6468 Newton iterations against 6034, 7164 and 8321. ``signoff sim``
+   on samples 1 and 2 at slow_hot took 68 s of CPU against 95 s. The supply ramp takes 220
+   to 270 time points and each refresh's closing about 110, so the deck saves a little over
+   a ramp's worth at each later code. Closing the switches half a clock after the park, as
+   the controller does, took about 40 time points more a refresh and moved droop by 0.0002
+   LSB and the residue by 0.0001 LSB at most (fast_hot samples 1 to 8).
+
+Reset hold of the droop bench's refreshes
+   With the controller's three clocks of reset at each refresh, the residue at the start of
+   the holds of codes 8 and 248 came 0.024 LSB above its value after power-up and the
+   summing nodes 15 mV higher (``signoff sim signoff/junco.toml droop --corner fast_hot
+   --samples 2``, sample 1, on the first form of the one-transient deck). The closing of
+   the reset switches kicks the common mode of the summing nodes and outputs through the
+   OTA's compensation switches, to 905 mV at fast_hot and to 613 mV at slow_cold, and it
+   settles with a time constant of 120 to 150 ns, so that three clocks later it is still
+   19 mV above its settled value at fast_hot and 8 mV below at slow_cold. The bench holds the
+   switches closed for 2 us, after which the residue starts within 0.0001 LSB of its value
+   after power-up (decks run to the second hold with holds of 375 ns, 1 us and 2 us at
+   fast_hot and slow_cold, sample 1). In the converter a refresh opens with that
+   common-mode error, 17 mV above vcm at fast_hot and 13 mV below at slow_cold against 2
+   and 5 mV below at power-up (sample 1), which the summing-node common-mode row, taken at
+   the first opening after power-up, does not see.
+
+Droop guard that set no breakpoints
+   The droop deck's guard, a pulse source of zero width with a corner every 200 ns, set no
+   breakpoint after its first period in ngspice 45, so the step grew to 1 us from about
+   3 us into each transient, through the end of the supply ramp and across the opening
+   (fast_hot sample 1, 1 us steps from 3.1 to 7.1 us and from 10.3 us on). Droop hold at a
+   200 ns step describes the guard as holding the step, which it did not. A guard that
+   works, a PWL source with the same corners, added 331 time points to the one-transient
+   deck up to the start of its second hold (fast_hot sample 1) and moved droop by 0.0002 LSB
+   at most (fast_hot samples 1 and 2, code 128), so the deck has no guard and its step may
+   grow to 1 us throughout, as before.
+
 A front-end bench held its code through the refresh
    The threshold bench first held the array at its code while parked, so at the return
    only C_IN moved and the code lost its reference. Far from mid-scale (code 4) the
