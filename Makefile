@@ -71,7 +71,7 @@ triangle-phases: all
 
 # trim and droop with 30 mismatch samples at the two corners that stress them
 mismatch30: all
-	@echo "trim and droop, 30 samples at fast_hot and slow_cold: about 170 CPU-minutes, 25 minutes on 8 cores"
+	@echo "trim and droop, 30 samples at fast_hot and slow_cold: about 140 CPU-minutes, 20 minutes on 8 cores"
 	signoff sim signoff/junco.toml trim droop --corner fast_hot,slow_cold --samples 30 -j $(JOBS) --out build/mismatch30
 
 # each block's shortest bench where the specification's ranges cross
