@@ -2,11 +2,12 @@
 for one corner.
 
 One deck powers up in 6-bit mode and steps the input up and back down at eight phases across
-one clock at each 6-bit place. It then changes to 8-bit mode through a refresh, takes one
-8-bit step, and steps at each 8-bit place in the same way. It idles until the periodic
-refresh is armed and takes one more step, whose sample starts that refresh. The bench fails
-if a refresh falls inside a timed step's window or a step does not move between the codes
-of its place.
+one clock at each 6-bit place, in ascending order. It then changes to 8-bit mode through a
+refresh, takes one 8-bit step at the thermometer boundary, from 143 to 144, and steps at
+each 8-bit place in the same way, in descending order, so that the input moves as few codes
+as it can. It idles until the periodic refresh is armed and takes one more step, from 128
+to 129, whose sample starts that refresh. The bench fails if a refresh falls inside a timed
+step's window or a step does not move between the codes of its place.
 """
 
 import math
@@ -24,8 +25,10 @@ CLOCK = 125e-9
 FIRST_EDGE = 50e-9
 PHASES = 8
 # The lower code of each place's pair, in the order stepped: the present codes, the
-# string's middle tap and the thermometer boundary, at each mode's own step.
-PLACES = {6: (128, 136, 140), 8: (136, 143, 128)}
+# string's middle tap and the thermometer boundary, at each mode's own step. The 6-bit
+# places rise and the 8-bit ones fall, so that the mode change comes between the two near
+# code 143 and the 8-bit places end at the refresh step's codes.
+PLACES = {6: (128, 136, 140), 8: (143, 136, 128)}
 # pairs of steps begin after the power-up refresh and the walk refresh 16 clocks after it
 FIRST_PAIR = 15e-6
 # The up and down windows, each 1 us, hold a delay up to the 8-bit limit, and a step that
@@ -46,11 +49,15 @@ JUMP_SETTLE = 0.5e-6
 MOVE_SETTLE = 1e-6
 # a refresh that ends within this of a timed step still blinds or disturbs it
 REFRESH_CLEAR = 1e-6
-# After the 6-bit places the input moves back inside the 8-bit window, then the mode
-# changes, and the 8-bit step follows with a window up to the next jump.
-MOVE_IN_BEFORE = 4.5e-6
-MODE_CHANGE_BEFORE = 3e-6
+# After the 6-bit places the input moves to the middle of 8-bit code 142, 1.5 LSB inside the
+# 6-bit window of code 140, and the mode changes. After the mode change's refresh the loop
+# slews from 140 to 142 in two samples, the input jumps to code 143, and the 8-bit step
+# after the mode change goes from 143 to 144 with a window up to the move down to 143.
+MOVE_IN_LEVEL = 14.5 * LSB
+MODE_CHANGE_AFTER = 1.5e-6
+WALK_AFTER = 3e-6
 MODE_WINDOW = 1.5e-6
+MODE_STEP_FROM = 143
 # The mode change's refresh ends about 0.8 us after the mode pin moves, and the periodic
 # refresh is armed 150 us after that.
 REFRESH_ARMED = 150.8e-6
@@ -59,10 +66,12 @@ EDGE = 1e-9
 # The harness's guard, a breakpoint 1 ns before every clock edge, costs 12 time points a
 # clock even where nothing moves. Where no step across a clock edge is rejected it stops (6
 # points a clock): in the power-up hold, from 1.5 us after the release of reset, when the
-# mode select has settled, to shortly before the power-up refresh ends, in the settled tail
-# of each timed step and the return after it, and in the idle stretch from the last return
-# to mid-scale until shortly before the refresh step. Each timed step keeps the guard for
-# 0.9 us, past its decision and the move of the array for any delay within the 1 us limit.
+# mode select has settled, to shortly before the power-up refresh ends, and from the first
+# timed step on wherever the loop has settled, until shortly before the refresh step. Each
+# timed step keeps the guard for 0.9 us, past its decision and the move of the array for
+# any delay within the 1 us limit, and each jump for 0.9 us after its last sample is due.
+# The mode change keeps it through its refresh and the slew after it, up to the next jump.
+# The returns to a place's low level move the input inside the window and take no guard.
 POWER_UP_QUIET = (4e-6, 10.25e-6)
 GUARD_BEFORE = 20e-9
 GUARD_AFTER = 0.9e-6
@@ -87,15 +96,18 @@ def levels(bits, code):
     return offset + 0.5 * step, offset + 1.25 * step, offset - 0.25 * step
 
 
-def move(points, bits, code, level, place, time):
-    """Jumps of the input from code and level to the low level of place, from time. Returns
-    the time after the last jump, or after the return of a move down."""
+def move(points, busy, bits, code, level, place, time):
+    """Jumps of the input from code and level to the low level of place, from time, with the
+    guard's stretch of each. Returns the time after the last jump, or after the return of a
+    move down."""
     while code != place:
         jump = max(-JUMP_STEPS * unit(bits), min(JUMP_STEPS * unit(bits), place - code))
         code += jump
         target = levels(bits, code)[0 if jump > 0 else 2]
         points += [(time, level), (time + EDGE, target)]
-        time += abs(jump) // unit(bits) * 3 * CLOCK + JUMP_SETTLE
+        slew = abs(jump) // unit(bits) * 3 * CLOCK
+        busy.append((time - GUARD_BEFORE, time + slew + GUARD_AFTER))
+        time += slew + JUMP_SETTLE
         level = target
     low = levels(bits, place)[0]
     if level != low:
@@ -111,11 +123,10 @@ def pairs(points, steps, bits, place, start):
     upper = place + unit(bits)
     for phase in range(PHASES):
         time = start + FIRST_EDGE + phase * (PAIR + CLOCK / PHASES)
-        following = time + PAIR + (CLOCK / PHASES if phase + 1 < PHASES else 0)
         steps.append(dict(bits=bits, time=time, direction="up", phase=phase, place=place, start=place,
-                          end=upper, window=time + DOWN_AFTER, next=time + DOWN_AFTER))
+                          end=upper, window=time + DOWN_AFTER))
         steps.append(dict(bits=bits, time=time + DOWN_AFTER, direction="down", phase=phase, place=place,
-                          start=upper, end=place, window=time + RETURN_AFTER, next=following))
+                          start=upper, end=place, window=time + RETURN_AFTER))
         points += [(time, low), (time + EDGE, high), (time + DOWN_AFTER, high),
                    (time + DOWN_AFTER + EDGE, down), (time + RETURN_AFTER, down),
                    (time + RETURN_AFTER + RETURN_TIME, low)]
@@ -124,32 +135,52 @@ def pairs(points, steps, bits, place, start):
 
 def schedule():
     """The input's PWL points, every timed step, the times of the mode change, of the 8-bit
-    step after it and of the refresh step, and the time after the last move.
+    step after it and of the refresh step, and the stretches that keep the clock guard.
 
     Each step is a dict of its mode, time, direction, phase, place, the codes it moves
-    between, the end of its window and the input's next move."""
+    between and the end of its window."""
     points = [(0, levels(6, 128)[0])]
     steps = []
+    busy = []
     code, level, time = 128, points[0][1], FIRST_PAIR
     for place in PLACES[6]:
-        moved = move(points, 6, code, level, place, time)
+        moved = move(points, busy, 6, code, level, place, time)
         start = whole_clocks(moved + MOVE_SETTLE) if moved > time else time
         time = pairs(points, steps, 6, place, start)
         code, level = place, levels(6, place)[0]
-    moved = move(points, 6, code, level, 128, time)
-    mode_step = whole_clocks(moved + MOVE_IN_BEFORE + 0.25e-6)
-    mode_change = mode_step - MODE_CHANGE_BEFORE
-    move_in = mode_step - MOVE_IN_BEFORE
-    points += [(move_in, levels(6, 128)[0]), (move_in + RETURN_TIME, 0.5 * LSB),
-               (mode_step, 0.5 * LSB), (mode_step + EDGE, 1.25 * LSB)]
-    code, level, time = 129, 1.25 * LSB, mode_step + MODE_WINDOW
+    # the input moves inside the 6-bit window of code 140 and the loop stays there
+    points += [(time, level), (time + RETURN_TIME, MOVE_IN_LEVEL)]
+    mode_change = time + MODE_CHANGE_AFTER
+    # the mode change's refresh, and the slew from 140 to 142 after it
+    busy.append((mode_change - GUARD_BEFORE, mode_change + WALK_AFTER))
+    moved = move(points, busy, 8, 142, MOVE_IN_LEVEL, MODE_STEP_FROM, mode_change + WALK_AFTER)
+    # the 8-bit step after the mode change, from 143 to 144 at the thermometer boundary
+    mode_step = whole_clocks(moved + MOVE_SETTLE)
+    low, high, _ = levels(8, MODE_STEP_FROM)
+    points += [(mode_step, low), (mode_step + EDGE, high)]
+    busy.append((mode_step - GUARD_BEFORE, mode_step + GUARD_AFTER))
+    code, level, time = MODE_STEP_FROM + 1, high, mode_step + MODE_WINDOW
     for place in PLACES[8]:
-        moved = move(points, 8, code, level, place, time)
+        moved = move(points, busy, 8, code, level, place, time)
         time = pairs(points, steps, 8, place, whole_clocks(moved + MOVE_SETTLE))
         code, level = place, levels(8, place)[0]
     refresh_step = whole_clocks(mode_change + REFRESH_ARMED + REFRESH_MARGIN)
     points += [(refresh_step, 0.5 * LSB), (refresh_step + EDGE, 1.25 * LSB)]
-    return points, steps, mode_change, mode_step, refresh_step, time
+    busy += [(item["time"] - GUARD_BEFORE, item["time"] + GUARD_AFTER) for item in steps]
+    busy.append((refresh_step - GUARD_LEAD, math.inf))
+    return points, steps, mode_change, mode_step, refresh_step, busy
+
+
+def quiet(busy):
+    """The stretches from the first timed step on in which no step of the guard is kept, each
+    a (start, end) pair in time order, and the power-up hold before them."""
+    stretches = [POWER_UP_QUIET]
+    end = None
+    for start, finish in sorted(busy):
+        if end is not None and start > end:
+            stretches.append((end, start))
+        end = finish if end is None else max(end, finish)
+    return stretches
 
 
 def guard(quiet):
@@ -174,10 +205,7 @@ def deck(name, end):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     harness = flattened(ROOT / "benches" / "harness.sp").replace("$ROOT", str(ROOT))
     harness = without_drives(harness, "clock_guard")
-    points, steps, mode_change, _, refresh_step, last = schedule()
-    quiet = [POWER_UP_QUIET] + [(item["time"] + GUARD_AFTER, item["next"] - GUARD_BEFORE) for item in steps
-                                if item["next"] - GUARD_BEFORE > item["time"] + GUARD_AFTER]
-    quiet.append((last + MOVE_SETTLE, refresh_step - GUARD_LEAD))
+    points, _, mode_change, _, _, busy = schedule()
     wave = " ".join(f"{time:.10g} {value:.6g}" for time, value in points)
     residue = "(v(xdut.xfrontend.outn)-v(xdut.xfrontend.outp))/2"
     return "\n".join([
@@ -188,7 +216,7 @@ def deck(name, end):
         f".param ramp=2u clock_start={FIRST_EDGE} release=2.5u mode6=1 mode_time={mode_change:.10g}",
         ".param tu4=0 tu3=0 tu2=0 tu1=0 tu0=0 td4=0 td3=0 td2=0 td1=0 td0=0",
         harness,
-        *guard(sorted(quiet)),
+        *guard(quiet(busy)),
         f"vinput input 0 pwl({wave})",
         "binp inp_source 0 v = {vcm} + 0.5*v(input)",
         "binn inn_source 0 v = {vcm} - 0.5*v(input)",
@@ -280,18 +308,18 @@ def delays(data, name):
     return found
 
 
-def single(data, name, start, end, refresh):
-    """Delay of an 8-bit step from code 128 to 129 outside the places, and for the refresh
-    step its residue when the array parks against the settled 0.25 LSB. The refresh that
-    follows that step parks the array, so it is timed to its first settling."""
+def single(data, name, code, start, end, refresh):
+    """Delay of an 8-bit up step from code outside the places, and for the refresh step its
+    residue when the array parks against the settled 0.25 LSB. The refresh that follows
+    that step parks the array, so it is timed to its first settling."""
     time, wave, residue = data["time"], data["wave"], data["residue"]
     what = "the step that should start the periodic refresh" if refresh else "the 8-bit step after the mode change"
     clear(data, name, start - REFRESH_CLEAR, start if refresh else end, what)
     # the refresh that follows the refresh step parks the array on mid-scale again
     shown = data["code"][(time > start) & (time < end)]
-    if code_at(data, start) != 128 or (129 not in shown if refresh else code_at(data, end) != 129):
-        raise SimulationError(f"{name}: {what} did not move from code 128 to 129")
-    crossed = crossing(time, wave, LSB, start, end, True, False)
+    if code_at(data, start) != code or (code + 1 not in shown if refresh else code_at(data, end) != code + 1):
+        raise SimulationError(f"{name}: {what} did not move from code {code} to {code + 1}")
+    crossed = crossing(time, wave, (code - 127) * LSB, start, end, True, False)
     settled = crossing(time, residue, 0.5 * LSB, start + EDGE, end, False, not refresh)
     if crossed is None or settled is None:
         raise SimulationError(f"{name}: {what} never settled")
@@ -320,8 +348,8 @@ def main():
 
     data = read(folder, "steps")
     found = delays(data, "steps")
-    mode_change, _ = single(data, "steps", mode_step, mode_step + MODE_WINDOW, False)
-    refresh, settled = single(data, "steps", refresh_step, end, True)
+    mode_change, _ = single(data, "steps", MODE_STEP_FROM, mode_step, mode_step + MODE_WINDOW, False)
+    refresh, settled = single(data, "steps", 128, refresh_step, end, True)
     print("note: refreshes start at " + ", ".join(f"{1e6 * start:.3f}" for start in refreshes(data)) + " us")
     for bits in (6, 8):
         # every phase at the present codes for the datasheet's curve, as notes and not figures
@@ -350,7 +378,7 @@ def main():
         candidates = [(delay, item["start"], item["end"], item["time"], "")
                       for (mode, _, _, _), (delay, item) in found.items() if mode == bits]
         if bits == 8:
-            candidates += [(mode_change, 128, 129, mode_step, "the step after the mode change, "),
+            candidates += [(mode_change, MODE_STEP_FROM, MODE_STEP_FROM + 1, mode_step, "the step after the mode change, "),
                            (refresh, 128, 129, refresh_step, "the step that starts the periodic refresh, ")]
         delay, start, end, time, kind = max(candidates)
         phase = phase_of(time)
