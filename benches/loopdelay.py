@@ -51,11 +51,12 @@ MOVE_SETTLE = 1e-6
 REFRESH_CLEAR = 1e-6
 # After the 6-bit places the input moves to the middle of 8-bit code 142, 1.5 LSB inside the
 # 6-bit window of code 140, and the mode changes. After the mode change's refresh the loop
-# slews from 140 to 142 in two samples, the input jumps to code 143, and the 8-bit step
-# after the mode change goes from 143 to 144 with a window up to the move down to 143.
+# slews from 140 to 142 in two samples, the last about 1.9 us after the mode pin moves, the
+# input jumps to code 143, and the 8-bit step after the mode change goes from 143 to 144
+# with a window up to the move down to 143.
 MOVE_IN_LEVEL = 14.5 * LSB
 MODE_CHANGE_AFTER = 1.5e-6
-WALK_AFTER = 3e-6
+WALK_AFTER = 2.5e-6
 MODE_WINDOW = 1.5e-6
 MODE_STEP_FROM = 143
 # The mode change's refresh ends about 0.8 us after the mode pin moves, and the periodic
@@ -65,17 +66,20 @@ REFRESH_MARGIN = 1.5e-6
 EDGE = 1e-9
 # The harness's guard, a breakpoint 1 ns before every clock edge, costs 12 time points a
 # clock even where nothing moves. Where no step across a clock edge is rejected it stops (6
-# points a clock): in the power-up hold, from 1.5 us after the release of reset, when the
-# mode select has settled, to shortly before the power-up refresh ends, and from the first
-# timed step on wherever the loop has settled, until shortly before the refresh step. Each
-# timed step keeps the guard for 0.9 us, past its decision and the move of the array for
-# any delay within the 1 us limit, and each jump for 0.9 us after its last sample is due.
-# The mode change keeps it through its refresh and the slew after it, up to the next jump.
-# The returns to a place's low level move the input inside the window and take no guard.
-POWER_UP_QUIET = (4e-6, 10.25e-6)
+# points a clock). In the power-up that is from 1.5 us after the release of reset, when the
+# mode select has settled, to shortly before the power-up refresh returns the array at
+# 10.80 us, from 0.9 us after that to shortly before the walk refresh parks it at 12.93 us,
+# and from 0.9 us after that refresh returns it at 13.43 us to the first step. These times
+# are clock counts of the controller from the release. From the first step on the guard
+# stops wherever the loop has settled: each timed step keeps it for 0.9 us, past its
+# decision and the move of the array for any delay within the 1 us limit, each jump for
+# 0.9 us after its last sample is due, and the mode change through its refresh and the
+# slew after it up to the next jump. The returns to a place's low level move the input
+# inside the window and take no guard.
+POWER_UP_QUIET = ((4e-6, 10.25e-6), (11.75e-6, 12.75e-6))
+POWER_UP_END = 14.375e-6
 GUARD_BEFORE = 20e-9
 GUARD_AFTER = 0.9e-6
-GUARD_LEAD = 2e-6
 
 
 def whole_clocks(time):
@@ -167,19 +171,19 @@ def schedule():
     refresh_step = whole_clocks(mode_change + REFRESH_ARMED + REFRESH_MARGIN)
     points += [(refresh_step, 0.5 * LSB), (refresh_step + EDGE, 1.25 * LSB)]
     busy += [(item["time"] - GUARD_BEFORE, item["time"] + GUARD_AFTER) for item in steps]
-    busy.append((refresh_step - GUARD_LEAD, math.inf))
+    busy.append((refresh_step - GUARD_BEFORE, math.inf))
     return points, steps, mode_change, mode_step, refresh_step, busy
 
 
 def quiet(busy):
     """The stretches from the first timed step on in which no step of the guard is kept, each
     a (start, end) pair in time order, and the power-up hold before them."""
-    stretches = [POWER_UP_QUIET]
-    end = None
+    stretches = list(POWER_UP_QUIET)
+    end = POWER_UP_END
     for start, finish in sorted(busy):
-        if end is not None and start > end:
+        if start > end:
             stretches.append((end, start))
-        end = finish if end is None else max(end, finish)
+        end = max(end, finish)
     return stretches
 
 
