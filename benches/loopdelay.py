@@ -26,8 +26,8 @@ FIRST_EDGE = 50e-9
 PHASES = 8
 # The lower code of each place's pair, in the order stepped: the present codes, the
 # string's middle tap and the thermometer boundary, at each mode's own step. The 6-bit
-# places rise and the 8-bit ones fall, so that the mode change comes between the two near
-# code 143 and the 8-bit places end at the refresh step's codes.
+# places rise to 140 and the 8-bit ones fall from 143, so that the input moves few codes
+# across the mode change and the 8-bit places end at the refresh step's codes.
 PLACES = {6: (128, 136, 140), 8: (143, 136, 128)}
 # pairs of steps begin after the power-up refresh and the walk refresh 16 clocks after it
 FIRST_PAIR = 15e-6
@@ -176,8 +176,8 @@ def schedule():
 
 
 def quiet(busy):
-    """The stretches from the first timed step on in which no step of the guard is kept, each
-    a (start, end) pair in time order, and the power-up hold before them."""
+    """The stretches without the guard, each a (start, end) pair in time order: those of the
+    power-up, and from the first step on every gap between the stretches of busy."""
     stretches = list(POWER_UP_QUIET)
     end = POWER_UP_END
     for start, finish in sorted(busy):
