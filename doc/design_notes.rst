@@ -527,18 +527,19 @@ Loop delay at one code
    The loopdelay bench stepped only between codes 128 and 129, string taps 0 and 1, while
    the 640 kOhm string's middle tap settles slowest and a unit moves at the thermometer
    boundary. Its one deck now powers up in 6-bit mode and steps up and down at eight phases
-   at 128 and 132, 136 and 140, and 140 and 144, changes to 8-bit mode and steps at 136 and
-   137, 143 and 144, and 128 and 129, and then takes the refresh step. The bench fails if a
-   refresh falls inside a timed step's window or in the microsecond before it, or if a step
-   does not move between its place's codes. At slow_hot the worst 8-bit step is the down
-   step from 137 to 136 at phase 3, 0.665 us, against 0.651 us at 129 to 128 and 0.591 us
-   at 144 to 143. At slow_cold 137 to 136 is the worst too (0.561 us against 0.546 us), and
-   at typ and fast_hot 129 to 128 stays the worst (0.559 and 0.526 us), with the place at
-   136 and 137 within 1.3 ns. The worst 6-bit step is 132 to 128 at every corner (0.566 us
-   at slow_hot), with the place at 136 and 140 within 0.3 ns of it and the one at 140 and
-   144 0.04 to 0.05 us faster. The delays at 128 and 129 came out within 0.3 ns of the
-   bench at one place at slow_hot and fast_hot (``signoff sim signoff/junco.toml loopdelay
-   --corner CORNER`` at each corner on 2026-12-24, extracted core).
+   at 128 and 132, 136 and 140, and 140 and 144, changes to 8-bit mode, takes one step from
+   143 to 144, steps at 143 and 144, 136 and 137, and 128 and 129, and then takes the
+   refresh step from 128 to 129. The bench fails if a refresh falls inside a timed step's
+   window or in the microsecond before it, or if a step does not move between its place's
+   codes. At slow_hot the worst 8-bit step is the down step from 137 to 136 at phase 3,
+   0.665 us, against 0.651 us at 129 to 128 and 0.591 us at 144 to 143. At slow_cold 137 to
+   136 is the worst too (0.561 us against 0.546 us), and at typ and fast_hot 129 to 128
+   stays the worst (0.559 and 0.526 us), with the place at 136 and 137 within 1.3 ns. The
+   worst 6-bit step is 132 to 128 at every corner (0.566 us at slow_hot), with the place at
+   136 and 140 within 0.3 ns of it and the one at 140 and 144 0.04 to 0.05 us faster. The
+   delays at 128 and 129 came out within 0.3 ns of the bench at one place at slow_hot and
+   fast_hot (``signoff sim signoff/junco.toml loopdelay --corner CORNER`` at each corner on
+   2026-12-24, extracted core).
 
 A move down that stopped one code high
    The first deck with three places ramped the input down from the thermometer boundary to
@@ -558,6 +559,29 @@ Cost of the three places
    Run side by side at slow_hot the two took 545 s and 316 s of CPU (1.73 times) and 9.1
    and 3.3 minutes of wall time. Each timed step costs about 550 iterations wherever it
    stands, and two decks side by side took as many iterations as one deck (88215).
+
+   The 6-bit places are now visited rising and the 8-bit places falling. The input moves to
+   the middle of 8-bit code 142 at the end of the 6-bit places, inside the 6-bit window of
+   code 140, the mode changes there, and the 8-bit step after the mode change goes from 143
+   to 144, at the thermometer boundary. The input then moves through 22 samples in place of
+   35. The clock guard is also off wherever the loop has settled between places, between
+   the power-up refreshes and before the refresh step. Run side by side at slow_hot the
+   bench took 84733 transient iterations against 87832 for the previous order (1.60 times
+   the bench at one place) and 400 s of CPU against 407 s. Every one of the 96 timed steps
+   came out within 0.3 ns of the previous order at slow_hot, 0.4 ns at fast_hot and 0.2 ns
+   at slow_cold, the refresh step within 0.1 ns, and the step after the mode change, now
+   from 143 to 144, within 1.1 ns of its delay from 128 to 129 (0.549 against 0.550 us at
+   slow_hot). The figures come from ``signoff sim signoff/junco.toml loopdelay --corner
+   CORNER`` on 2026-12-24 at each corner with the extracted core, against runs of the
+   previous order at the same three corners, and typ was run in the new order only.
+
+   A move sample costs about 60 time points (200 iterations) and a timed step about 150
+   (525 iterations), so most of the cost is fixed by what the bench measures. At slow_hot
+   the 48 pairs take 64% of the time points, the idle before the refresh step 16%, the
+   power-up 6%, the moves between places and the mode change 12% and the refresh step 2%.
+   The idle runs at the 20 ns step limit, 6 points a clock, and ends when the periodic
+   refresh is armed, 150 us after the mode change's refresh, so time saved after the mode
+   change goes into the idle and saves only where the guard was on.
 
 Operating point of the droop bench
    With the supply at zero and the references and input already on, the switches' wells
