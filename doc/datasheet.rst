@@ -363,16 +363,11 @@ block decks of the extracted core at the same corner.
      - 
      - routed netlist
 
-Thirty mismatch samples at fast_hot and slow_cold, outside CI, gave a worst threshold
-error after trim of 2.09 mV and a worst droop of 0.112 LSB, both at fast_hot, before the
-string and ladder took less current. The worst of those samples (fast_hot sample 26) gave
-2.09 mV again with the present string and ladder and 100 Ohm on the references. The
-design notes record those runs.
-
-The model's loop delay missed the transistors' by 21.8% at slow_hot, where at one clock
-phase of the model bench the model's comparator decides about 5 ns before the
-transistors' and takes the earlier clock edge. The other steps there, and every step at
-the other corners, agree within 1.5%. The row stands in the list of open items.
+Thirty mismatch samples at fast_hot and slow_cold, outside CI (``make mismatch30`` on
+2026-12-24 at commit 10abc59, extracted core, 100 Ohm on vrefp and vrefn), gave a worst
+threshold error after trim of 2.10 mV and a worst droop of 0.114 LSB, both at fast_hot
+sample 26. One of the 60 trim runs (fast_hot sample 18) stopped on a time step too small
+and has no figure. The design notes record those runs.
 
 Noise
 -----
@@ -403,9 +398,10 @@ switches and the ladder is left out.
 Curves
 ------
 
-Loop delay over the clock phase at typ, from ``signoff sim signoff/junco.toml loopdelay
---corner typ`` on 2026-12-23 at commit c88869e, with the ota, reset switch and comparators
-extracted. Each step is timed from the instant the input crosses the threshold to the DAC
+Loop delay over the clock phase at typ between codes 128 and 129, from ``signoff sim
+signoff/junco.toml loopdelay --corner typ`` on 2026-12-23 at commit c88869e, with the ota,
+reset switch and comparators extracted, before the string and ladder took less current.
+The characteristics above take the worst of three code places. Each step is timed from the instant the input crosses the threshold to the DAC
 settled within 0.25 LSB.
 
 .. image:: figures/loopdelay.png
