@@ -464,6 +464,23 @@ Threshold decks that stopped in the supply ramp
    and took a fifth more time at slow_cold. The threshold decks now run at 1e-4. The cause
    is not known. It looks like the stops of review finding E6, which are not covered yet.
 
+Threshold decks that stopped at a comparator's decision
+   With the string's tap wire load raised from 3 to 10 fF, the search deck of typ sample 2
+   stopped with 'Timestep too small' at node vdd 17.63 us into the deck in the CI run of
+   2026-12-24 at commit 1bd43e9, and the corner deck of fast_hot sample 18 of ``make
+   mismatch30`` stopped so at 44.85 us. Run alone, each deck stopped at the same instant
+   again, and with 3 fF, with the deck cut short at 17.7 us or with method=trap it ran on.
+   The saved nodes show the down comparator's gain stage starting its regeneration after
+   steps of 0.3 to 0.5 us on the slow input ramp. The next step was cut to 6e-19 s without
+   converging. The deck let the step grow to 500 ns. With 200 ns both decks ran to the
+   end, the thresholds of typ sample 2 moved by 0.01 mV against 3 fF or a 100 ns step, and
+   neither deck took more time. The threshold decks now let the step grow to 200 ns, and
+   ``signoff sim signoff/junco.toml trim --corner typ,slow_cold,slow_hot,fast_hot --samples
+   8`` ran all 32 runs to the end with the three trim rows met (worst threshold error
+   1.95 mV at fast_hot sample 6, as in the CI run at commit f421cec).
+   Where the stop comes from inside ngspice is not known. The trim runs of the 30-sample
+   record were made with 500 ns.
+
 Layout
 ------
 
