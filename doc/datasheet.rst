@@ -152,7 +152,9 @@ Power
 
 Static power is the power that the supply and the references deliver to the IP at an idle
 input, with the controller clocked at 8 MHz. The table gives it by part at typ from the
-power bench of the run of ``bash .ci/run`` on 2026-12-24 at commit f421cec.
+power bench of the run of ``bash .ci/run`` on 2026-12-24 at commit 0ec2f1e. A reference
+that sinks current (vrefn, and vcm at an idle input) counts zero, since its source draws
+power to sink it.
 
 .. list-table::
    :header-rows: 1
@@ -164,14 +166,14 @@ power bench of the run of ``bash .ci/run`` on 2026-12-24 at commit f421cec.
      - 113.3 uW
      - 111.8 uW
    * - references, vrefp, vrefn and vcm
-     - 1.7 uW
-     - 1.7 uW
+     - 2.8 uW
+     - 2.8 uW
    * - controller
-     - 13.9 uW
-     - 14.1 uW
+     - 14.7 uW
+     - 14.9 uW
    * - whole IP
-     - 128.9 uW
-     - 127.5 uW
+     - 130.9 uW
+     - 129.5 uW
 
 The analog parts are averaged over 8 us of idle input after a refresh, in a transient of
 the front end on transistors. The controller's part comes from its netlist after clock
@@ -181,10 +183,11 @@ from a gate-level logic run of an idle input over one periodic refresh interval 
 which holds one refresh and one keep-alive sample), which must agree with the RTL on every
 output at every clock. In a run of the whole flow outside CI on 2026-12-23, the routed
 netlist with extracted parasitics gave 11.6 uW in 8-bit mode with the same activity, below
-the 13.9 uW of the netlist after clock tree synthesis. The controller runs three clocks from the clk pin, two of them through the
+the 13.9 uW that the netlist after clock tree synthesis then gave, before the reset
+synchroniser. The controller runs three clocks from the clk pin, two of them through the
 kit's clock gate, so at an idle input only the tick prescaler and the synchronisers take
 every edge, the time counters take one edge a tick, and the rest of the state takes an
-edge only at a sample or a refresh. Of its power, 2.7 uW is in the clock network.
+edge only at a sample or a refresh. Of its power, 3.5 uW is in the clock network.
 
 Operation
 ---------
@@ -249,7 +252,7 @@ Characteristics
 
 Each row is the specification's limit and the worst value over the corners typ, slow_cold,
 slow_hot and fast_hot, and over 8 mismatch samples where the row has them, from the run of
-``bash .ci/run`` on a clean clone on 2026-12-24 (commit f421cec). Extracted core means the
+``bash .ci/run`` on a clean clone on 2026-12-24 (commit 0ec2f1e). Extracted core means the
 OTA, the reset switch and the comparators extracted from their layouts and the bias block,
 array and ladder schematic. Model means the real-number model with its parameters from
 block decks of the extracted core at the same corner.
@@ -262,15 +265,15 @@ block decks of the extracted core at the same corner.
      - worst
      - corner or sample
      - view
-   * - loop delay, 8-bit mode, eight clock phases
+   * - loop delay, 8-bit mode, eight clock phases at codes 128, 136 and 143
      - 1 us or less
-     - 0.651 us
-     - slow_hot
+     - 0.665 us
+     - slow_hot, 137 to 136
      - extracted core
-   * - loop delay, 6-bit mode (stretch, missed)
+   * - loop delay, 6-bit mode, at codes 128, 136 and 140 (stretch, missed)
      - 0.5 us or less
      - 0.566 us
-     - slow_hot
+     - slow_hot, 132 to 128
      - extracted core
    * - window threshold error after trim, 8-bit mode
      - 2.3 mV or less
@@ -299,33 +302,33 @@ block decks of the extracted core at the same corner.
      - extracted core
    * - droop over 200 us of idle input
      - 0.25 LSB or less
-     - 0.0625 LSB
+     - 0.0624 LSB
      - fast_hot, sample 2
      - extracted core
    * - static power of the whole IP, idle input, 8-bit mode
      - 160 uW or less
-     - 128.9 uW
+     - 130.9 uW
      - typ
      - extracted core and controller netlist
    * - same, 6-bit mode
      - 160 uW or less
-     - 127.5 uW
+     - 129.5 uW
      - typ
      - extracted core and controller netlist
    * - SNDR, -1 dBFS 100 Hz sine, 8-bit mode
      - 44 dB or more
-     - 61.0 dB
-     - typ
+     - 60.9 dB
+     - slow_hot
      - model
    * - ENOB, same sine (stretch)
      - 8 bits or more
-     - 9.84 bits
-     - typ
-     - model
-   * - model loop delay against the transistors' (missed)
-     - 15 % or less
-     - 21.8 %
+     - 9.83 bits
      - slow_hot
+     - model
+   * - model loop delay against the transistors'
+     - 15 % or less
+     - 1.78 %
+     - slow_cold
      - model and extracted core
    * - function from power-up, code error
      - 1 LSB or less
@@ -345,16 +348,16 @@ block decks of the extracted core at the same corner.
    * - controller bench failures, reset unknown outputs
      - 0
      - 0 and 0
-     - 29 cases
+     - 37 cases
      - logic, Icarus
    * - controller setup slack at 8 MHz, 5% derate
      - 0 ns or more
-     - 9.72 ns
+     - 9.66 ns
      - slow, 1.08 V, 125 C
      - routed netlist
    * - controller hold slack, 5% derate
      - 0 ns or more
-     - 0.112 ns
+     - 0.107 ns
      - fast, 1.32 V, -40 C
      - routed netlist
    * - controller route violations

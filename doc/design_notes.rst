@@ -1031,3 +1031,14 @@ whole-IP power bench (about 1.7 CPU-minutes, most of it the controller's flow to
 tree synthesis). An earlier run that day at commit e43b2f3, with the droop deck at 3e-4,
 took 1118 s and 121 CPU-minutes. At 127 CPU-minutes CI needs a little over an hour on two
 cores.
+
+The CI run of 2026-12-24 on a clean clone at commit 0ec2f1e took 1314 s of wall time and
+141 CPU-minutes on 8 cores. The loop-delay bench now steps at three code places in each
+mode, about 1.6 times the Newton iterations of one place, and the model bench's transistor
+deck steps at the same three places, about 1.5 times its CPU a run, which with the planted
+fault's reruns is 8 runs. Against that, the droop bench holds its three codes in one
+transient with one supply ramp, a fifth to a third less CPU a run, and the loop-delay bench
+visits its places in the order that takes fewest samples to move between them. An earlier
+run that day at commit 1bd43e9, which failed on the trim deck of typ sample 2 (the note
+on threshold decks that stopped at a comparator's decision), took 1291 s and 136
+CPU-minutes.

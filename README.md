@@ -51,7 +51,7 @@ The pictures are written by doc/figures/layout_png.py from the built layouts.
 ## Results
 
 Figures come from the run of `bash .ci/run` on a clean clone on 2026-12-24 (`signoff run`
-on the four configurations at commit f421cec), unless a row names another run. In every
+on the four configurations at commit 0ec2f1e), unless a row names another run. In every
 converter run the OTA, the reset switch and the comparators are their extracted layouts,
 and the bias block, the array and the ladder are schematic with estimated wire loads
 (signoff calls such a run schematic). vrefp and vrefn come through 100 Ohm each, the
@@ -64,66 +64,70 @@ synthesis with the kit's typical Liberty and the activity of an idle logic run.
 
 | row | limit | worst | where | view | status |
 |---|---|---|---|---|---|
-| loop delay, 8-bit mode, eight clock phases | 1 us or less | 0.651 us | slow_hot | extracted core | met |
+| loop delay, 8-bit mode, eight clock phases at three code places | 1 us or less | 0.665 us | slow_hot, 137 to 136, phase 3 | extracted core | met |
 | window threshold error after trim, 8-bit mode | 2.3 mV or less | 1.95 mV | fast_hot, sample 6 | extracted core | met |
 | trim step, input-referred | 1.5 mV or less | 0.773 mV | slow_cold, sample 4 | extracted core | met |
 | trim range less untrimmed offset | 0 mV or more | 5.71 mV | fast_hot, sample 7 | extracted core | met |
 | triangle, missed and extra crossings | 0 | 0 | every corner | extracted core | met |
 | triangle, delta-t error | 1 period or less | 0.75 | every corner | extracted core | met |
-| droop over 200 us, 8 samples at typ | 0.25 LSB or less | 0.0210 LSB | typ, sample 4 | extracted core | met |
-| droop over 200 us, 8 samples at the other corners | 0.25 LSB or less | 0.0625 LSB | fast_hot, sample 2 | extracted core | met |
-| droop over 200 us, 30 samples | 0.25 LSB or less | 0.112 LSB | fast_hot, sample 10 | extracted core | met, 30-sample run before the string change |
-| static power of the whole IP, 8-bit mode | 160 uW or less | 128.9 uW | typ | extracted core and controller netlist | met |
-| static power of the whole IP, 6-bit mode | 160 uW or less | 127.5 uW | typ | extracted core and controller netlist | met |
-| model SNDR, -1 dBFS 100 Hz, 8-bit mode | 44 dB or more | 61.0 dB | typ | model | met |
-| model loop delay against the transistors' | 15 % or less | 21.8 % | slow_hot | model and extracted core | missed, open |
+| droop over 200 us, 8 samples at typ | 0.25 LSB or less | 0.0212 LSB | typ, sample 4 | extracted core | met |
+| droop over 200 us, 8 samples at the other corners | 0.25 LSB or less | 0.0624 LSB | fast_hot, sample 2 | extracted core | met |
+| droop over 200 us, 30 samples at fast_hot and slow_cold | 0.25 LSB or less | 0.114 LSB | fast_hot, sample 26 | extracted core | met, `make mismatch30` |
+| threshold error after trim, 30 samples at fast_hot and slow_cold | 2.3 mV or less | 2.10 mV | fast_hot, sample 26 | extracted core | met in 59 of 60 runs, `make mismatch30` |
+| static power of the whole IP, 8-bit mode | 160 uW or less | 130.9 uW | typ | extracted core and controller netlist | met |
+| static power of the whole IP, 6-bit mode | 160 uW or less | 129.5 uW | typ | extracted core and controller netlist | met |
+| model SNDR, -1 dBFS 100 Hz, 8-bit mode | 44 dB or more | 60.9 dB | slow_hot | model | met |
+| model loop delay against the transistors' | 15 % or less | 1.78 % | slow_cold | model and extracted core | met |
 | function from power-up, code error | 1 LSB or less | 0 | typ | extracted core | met |
 | function, missed and extra crossings | 0 | 0 | typ | extracted core | met |
 | OTA phase margin, reset and tracking | 60 deg or more | 71.4 deg | fast_hot | extracted OTA and switch | met |
 | CMFB phase margin | 45 deg or more | 66.9 deg | fast_hot | extracted OTA and switch | met |
-| controller bench, failures | 0 | 0 | 29 cases | logic, Icarus | met |
+| controller bench, failures | 0 | 0 | 37 cases | logic, Icarus | met |
 | controller reset, unknown outputs | 0 | 0 | | logic, Icarus | met |
-| flow setup and hold slack, slow corner | 0 ns or more | 9.72 and 0.343 ns | 1.08 V, 125 C | routed netlist | met |
-| flow setup and hold slack, fast corner | 0 ns or more | 9.89 and 0.112 ns | 1.32 V, -40 C | routed netlist | met |
+| flow setup and hold slack, slow corner | 0 ns or more | 9.66 and 0.326 ns | 1.08 V, 125 C | routed netlist | met |
+| flow setup and hold slack, fast corner | 0 ns or more | 9.86 and 0.107 ns | 1.32 V, -40 C | routed netlist | met |
 | flow route violations | 0 | 0 | | routed netlist | met |
 | OTA alone, tracking phase margin | 60 deg or more | 86.7 deg | fast_hot | extracted | met |
 | reset switch alone, droop | 0.25 LSB or less | 0.127 LSB | fast_hot, sample 7 | extracted | met |
 | comparator alone, trim step | 1.5 mV or less | 0.773 mV | slow_cold, sample 4 | extracted | met |
-| loop delay, 6-bit mode (stretch) | 0.5 us or less | 0.566 us | slow_hot | extracted core | missed |
-| model ENOB (stretch) | 8 bits or more | 9.84 bits | typ | model | met |
+| loop delay, 6-bit mode, three code places (stretch) | 0.5 us or less | 0.566 us | slow_hot, 132 to 128, phase 2 | extracted core | missed |
+| model ENOB (stretch) | 8 bits or more | 9.83 bits | slow_hot | model | met |
 
 The rows of the OTA, reset switch and comparator alone come from their own configurations
-in the same run. The 30-sample droop row comes from `signoff sim signoff/junco.toml droop
---corner fast_hot,slow_cold --samples 30` and the 30-sample trim runs from `make
-mismatch30`, both on the design before the string and ladder change and recorded in
-doc/design_notes.rst. The model rows still take exact, equal thresholds, as the open items
-say.
+in the same run. The 30-sample rows come from `make mismatch30` on 2026-12-24 at commit
+10abc59 (trim and droop at fast_hot and slow_cold with 30 mismatch samples, the present
+string and ladder, and the threshold decks' step then allowed to grow to 500 ns). One trim
+run of the 60, fast_hot sample 18, stopped on a time step too small and has no figure; the
+design notes give the runs and the stop. The loop-delay rows take the worst step of three
+code places in each mode (8-bit codes 128 and 129, 136 and 137, 143 and 144, 6-bit codes
+128 and 132, 136 and 140, 140 and 144). The model rows still take exact, equal thresholds,
+as the open items say.
 
-At an idle input the IP draws 128.9 uW at typ in 8-bit mode: 113.3 uW from the analog
-supply, 1.7 uW from the references and 13.9 uW in the controller, whose flops are clocked
-only where their state can change. The string and the window ladder draw 2.8 uA from the
-references. doc/datasheet.rst gives power by part and mode, and the reference current as
-static current and as charge per step.
+At an idle input the IP draws 130.9 uW at typ in 8-bit mode: 113.3 uW from the analog
+supply, 2.8 uW from vrefp and 14.7 uW in the controller, whose flops are clocked only
+where their state can change. vrefn and vcm sink current, and a source that sinks current
+counts zero. The string and the window ladder draw 2.8 uA from the references.
+doc/datasheet.rst gives power by part and mode, and the reference current as static
+current and as charge per step.
 
 The project's own rows hold findings of the design review in the same run: the residue
 changes sign at code 149 for +100 mV (typ), the summing-node common mode is within 5.02 mV
 of vcm when the reset switches first open (fast_hot), a sample that starts the periodic
 refresh is settled within 0.079 LSB when the array parks (fast_hot), the summed dt of the
-triangle record stays within 0.875 tick of the time between its samples (every corner),
+triangle record stays within 0.625 tick of the time between its samples (every corner),
 the function record holds one refresh at an idle input of +302 mV (typ), and idle inputs
 of -0.5 V and near full scale give no missed or extra crossing through the refresh after
 the power-up walk (slow_cold, and fast_hot near full scale). The four planted faults are
 caught: a DAC unit of the wrong width by the mapping row (code 147), a thermometer unit
 wired to the next unit's switch by the model's SNDR (27.9 dB), a walk rule that counts
-closely spaced steps by the controller bench (5196 failures), and a swapped pair drain in
+closely spaced steps by the controller bench (5204 failures), and a swapped pair drain in
 the OTA layout by LVS. Open items are listed in signoff/pending.
 
-The drawn cells' configurations ended in SIGNOFF PASS, and the converter's in SIGNOFF
-OPEN, with the model's loop-delay agreement at slow_hot as its one open row. The run took
-1164 s of wall time and 127 CPU-minutes on 8 cores, which `.ci/run` prints at its end, so
-it needs a little over an hour on two cores within CI's two hours. The converter's spec
-check took 952 s and its planted faults 207 s, with the drawn cells' configurations
-running beside it at a low priority. doc/design_notes.rst gives the breakdown by bench.
+Every configuration, the converter's included, ended in SIGNOFF PASS. The run took 1314 s
+of wall time and 141 CPU-minutes on 8 cores, which `.ci/run` prints at its end, so it needs
+a little over an hour on two cores within CI's two hours. The converter's spec check took
+1070 s and its planted faults 236 s, with the drawn cells' configurations running beside
+it at a low priority. doc/design_notes.rst gives the breakdown by bench.
 
 The datasheet is doc/datasheet.rst, and the production trim is doc/trim_procedure.rst.
 
@@ -164,7 +168,7 @@ sign-off.
 | vrefp, vrefn, vcm | analog in | references of 1.0 V, 0.4 V and 0.7 V, vrefp and vrefn each through 100 Ohm or less with 100 pF |
 | iref | analog in | 2 uA bias current, sunk by the IP |
 | clk | in | 8 MHz clock |
-| rst_n | in | reset, active low |
+| rst_n | in | reset, active low, asserted at once and released through two flops on clk |
 | mode6 | in | 6-bit mode when high |
 | trim_up[4:0], trim_dn[4:0] | in | comparator trim, bit 4 the sign |
 | code[7:0] | out | level crossed; in 6-bit mode code[1:0] are zero |
@@ -176,9 +180,10 @@ sign-off.
 
 ## Repository
 
-Benches are plain ngspice decks in benches/, with the trim search in benches/trim.py and
-the loop delay over clock phases in benches/loopdelay.py, each a command that simulates its
-own decks. Planted faults are patches in tests/faults/, applied by `signoff run` to a copy. The
+Benches are plain ngspice decks in benches/, with the trim search in benches/trim.py, the
+loop delay over clock phases at three code places in each mode in benches/loopdelay.py and
+the droop of three codes held in turn in one transient in benches/droop.py, each a command
+that simulates its own decks. Planted faults are patches in tests/faults/, applied by `signoff run` to a copy. The
 whole-converter decks run the controller RTL in ngspice's d_cosim through Icarus Verilog.
 python/junco_level/record.py compares a converter run with the ideal level-crossing record
 of its input (missed and extra crossings, code error, delta-t error).
@@ -187,9 +192,10 @@ linear interpolation through the crossed levels and prints SNDR and ENOB at a gi
 (`python3 -m junco_level.rebuild RECORD --bits 8 --frequency HZ`). Both have their tests in
 python/tests/ and their inputs in tests/cases/. model/ holds the real-number SystemVerilog
 model of the front end, one module a block, and benches/model.py takes its parameters from
-block decks at the corner, times a short transistor deck against it and runs it with the
-controller RTL on the SNDR sine. tests/logic/ holds the controller's self-checking bench in
-Icarus, which benches/logic.py runs case by case. benches/power.py adds the analog decks of
+block decks at the corner, times a short transistor deck against it at the loop-delay
+bench's three code places and runs it with the controller RTL on the SNDR sine. tests/logic/ holds the controller's self-checking bench in
+Icarus, which benches/logic.py runs case by case, with eight cases that release rst_n at
+eight offsets across one clock and must give the same outputs. benches/power.py adds the analog decks of
 both modes to the controller's idle power from benches/controller_power.py, which takes the
 controller through the stock flow to clock tree synthesis, runs its netlist in Icarus at an
 idle input over one periodic refresh interval and reads OpenROAD's report_power.
