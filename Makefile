@@ -41,7 +41,7 @@ setup:
 # so that they take the cores that its last runs and planted faults leave idle, and their
 # output follows its own.
 check: setup all
-	@echo "check: the converter's configuration with the drawn cells' beside it, then pytest: about 20 minutes on 8 cores, 130 CPU-minutes"
+	@echo "check: the converter's configuration with the drawn cells' beside it, then pytest: about 22 minutes on 8 cores, 140 CPU-minutes"
 	@status=0; mkdir -p build/check; \
 	for config in $(CELL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
