@@ -58,8 +58,8 @@ def cases():
         ("idle", "model", ["+case=idle"], 1500, 1),
         ("reset", "model", ["+case=reset"], 500, 1),
     ]
-    for eighth in range(8):
-        table.append((f"release{eighth}", "model", ["+case=release", f"+eighth={eighth}"], 500, 1))
+    for eighth, name in enumerate(RELEASES):
+        table.append((name, "model", ["+case=release", f"+eighth={eighth}"], 500, 1))
     return table
 
 
