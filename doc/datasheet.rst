@@ -217,7 +217,9 @@ clocks after a sample, once both comparators have released and the last interval
 clocks or more, so that it ends before a crossing at the same rate. From 200 us it may
 also start once the input has been quiet for twice its last interval. At an idle input it
 therefore comes every 200 us. On a steadily moving input it waits for such a gap: the
-controller's bench saw gaps of up to 314 us on an 8-bit ramp of 1 LSB/us.
+controller's bench saw gaps of up to 314 us on an 8-bit ramp of 1 LSB/us. No refresh runs
+while overrange is high, so droop is not bounded then. The refresh after over-range ends
+clears it.
 
 Reset and power-up
 ------------------
@@ -290,7 +292,7 @@ block decks of the extracted core at the same corner.
      - 5.71 mV
      - fast_hot, sample 7
      - extracted core
-   * - triangle at 15 mV/us, 6-bit mode, missed and extra crossings
+   * - triangle at 15 mV/us, 6-bit mode, missed and extra crossings, centred at 480 mV
      - 0
      - 0
      - every corner
@@ -319,12 +321,13 @@ block decks of the extracted core at the same corner.
      - 44 dB or more
      - 60.9 dB
      - slow_hot
-     - model
-   * - ENOB, same sine (stretch)
+     - model, exact and equal thresholds
+   * - ENOB, same sine (stretch, missed with the thresholds 2.3 mV out in opposite
+       directions)
      - 8 bits or more
      - 9.83 bits
      - slow_hot
-     - model
+     - model, exact and equal thresholds
    * - model loop delay against the transistors'
      - 15 % or less
      - 1.78 %
@@ -365,6 +368,21 @@ block decks of the extracted core at the same corner.
      - 0
      - 
      - routed netlist
+
+The triangle row holds for the placement of the converter's deck. The triangle is centred
+at 480 mV, so its peaks pass the 6-bit levels at 525 mV and 431.25 mV by 0.6 and 0.4 LSB.
+A peak that passes a level by a smaller part of an LSB stays past it for less than the loop
+delay, and that crossing may not be taken.
+
+The SNDR and ENOB rows above take the model with exact, equal up and down thresholds, as
+the model bench runs it. The threshold row allows each threshold 2.3 mV from ideal after
+trim. The same model at slow_hot with both trims at zero and the comparators' offsets set
+so that the up threshold sits 2.3 mV high and the down threshold 2.3 mV low gave 48.5 dB
+and 7.77 bits, which meets the SNDR row and misses the ENOB stretch row. With the up
+threshold 2.3 mV low and the down threshold 2.3 mV high it gave 52.8 dB and 8.47 bits.
+Those two runs took the model program and block parameters of ``signoff sim
+signoff/junco.toml model --corner slow_hot`` on 2026-12-24 at commit 812083d and changed
+only the offsets and trims. The other corners were not run with these thresholds.
 
 Thirty mismatch samples at fast_hot and slow_cold, outside CI (``make mismatch30`` on
 2026-12-24 at commit 10abc59, extracted core, 100 Ohm on vrefp and vrefn), gave a worst
@@ -423,9 +441,10 @@ commit c88869e.
 
 Output spectrum of the real-number model for a -1 dBFS 100 Hz sine in 8-bit mode, rebuilt
 by linear interpolation through the crossed levels, from ``signoff sim signoff/junco.toml
-model --corner typ`` on 2026-12-23 at commit c88869e (model, with its parameters from block
-decks of the extracted cells at typ). SNDR is 62.2 dB and ENOB 10.0, above the 8-bit
-quantisation because the rebuild interpolates between crossings.
+model --corner typ`` on 2026-12-23 at commit c88869e (model with exact and equal
+thresholds, its parameters from block decks of the extracted cells at typ). SNDR is
+62.2 dB and ENOB 10.0, above the 8-bit quantisation because the rebuild interpolates
+between crossings.
 
 .. image:: figures/model_spectrum.png
 

@@ -271,6 +271,39 @@ Model array step at the thermometer boundary
    of the table above the worst step at every corner is the up step from 143 to 144, 5 to
    7 ns early.
 
+Model SNDR at the threshold row's limit
+   The model bench gives both comparators one offset and trims it out, so its SNDR and ENOB
+   hold for exact, equal thresholds. The sine run of ``signoff sim signoff/junco.toml model
+   --corner slow_hot`` on commit 812083d was repeated with vvp on the bench's own model
+   program and block parameters, both trims at zero, and the two comparators' offsets set
+   so that each input-referred threshold sat 2.3 mV from ideal, from the residue's gain
+   (1.971) and offset (0.49 mV) and the ladder's window references. The run with the
+   bench's own offsets and trims gave the bench's 60.92 dB again. Slow_hot alone was run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - thresholds
+        - samples
+        - SNDR (dB)
+        - ENOB (bits)
+      * - as trimmed in the bench
+        - 458
+        - 60.9
+        - 9.83
+      * - up 2.3 mV high, down 2.3 mV low
+        - 456
+        - 48.5
+        - 7.77
+      * - up 2.3 mV low, down 2.3 mV high
+        - 494
+        - 52.8
+        - 8.47
+
+   Both patterns meet the 44 dB row. The wider band misses the 8-bit ENOB stretch row, so
+   the datasheet and README name the model rows' thresholds and give it as missed. Rows
+   model_sndr and model_enob do not yet take these patterns.
+
 Flow
 ----
 

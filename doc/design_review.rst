@@ -401,3 +401,22 @@ input moved to other codes.
      - ``make mismatch30`` and the activity curve, both on 2026-12-24, recorded in the
        design notes and the datasheet. One trim run of the 60 (fast_hot sample 18) stopped
        on a time step too small and has no figure, as finding E6 describes.
+
+Review of the datasheet's claims
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - H1
+     - Model SNDR, refresh and triangle statements held only for exact thresholds, inputs
+       within range and one placement.
+     - misleads a user
+     - Each statement names its condition.
+     - Model sine at slow_hot, thresholds 2.3 mV out.

@@ -68,7 +68,7 @@ synthesis with the kit's typical Liberty and the activity of an idle logic run.
 | window threshold error after trim, 8-bit mode | 2.3 mV or less | 1.95 mV | fast_hot, sample 6 | extracted core | met |
 | trim step, input-referred | 1.5 mV or less | 0.773 mV | slow_cold, sample 4 | extracted core | met |
 | trim range less untrimmed offset | 0 mV or more | 5.71 mV | fast_hot, sample 7 | extracted core | met |
-| triangle, missed and extra crossings | 0 | 0 | every corner | extracted core | met |
+| triangle centred at 480 mV, missed and extra crossings | 0 | 0 | every corner | extracted core | met |
 | triangle, delta-t error | 1 period or less | 0.75 | every corner | extracted core | met |
 | droop over 200 us, 8 samples at typ | 0.25 LSB or less | 0.0212 LSB | typ, sample 4 | extracted core | met |
 | droop over 200 us, 8 samples at the other corners | 0.25 LSB or less | 0.0624 LSB | fast_hot, sample 2 | extracted core | met |
@@ -76,7 +76,7 @@ synthesis with the kit's typical Liberty and the activity of an idle logic run.
 | threshold error after trim, 30 samples at fast_hot and slow_cold | 2.3 mV or less | 2.10 mV | fast_hot, sample 26 | extracted core | met in 59 of 60 runs, `make mismatch30` |
 | static power of the whole IP, 8-bit mode | 160 uW or less | 130.9 uW | typ | extracted core and controller netlist | met |
 | static power of the whole IP, 6-bit mode | 160 uW or less | 129.5 uW | typ | extracted core and controller netlist | met |
-| model SNDR, -1 dBFS 100 Hz, 8-bit mode | 44 dB or more | 60.9 dB | slow_hot | model | met |
+| model SNDR, -1 dBFS 100 Hz, 8-bit mode | 44 dB or more | 60.9 dB | slow_hot | model, exact and equal thresholds | met |
 | model loop delay against the transistors' | 15 % or less | 1.78 % | slow_cold | model and extracted core | met |
 | function from power-up, code error | 1 LSB or less | 0 | typ | extracted core | met |
 | function, missed and extra crossings | 0 | 0 | typ | extracted core | met |
@@ -91,7 +91,7 @@ synthesis with the kit's typical Liberty and the activity of an idle logic run.
 | reset switch alone, droop | 0.25 LSB or less | 0.127 LSB | fast_hot, sample 7 | extracted | met |
 | comparator alone, trim step | 1.5 mV or less | 0.773 mV | slow_cold, sample 4 | extracted | met |
 | loop delay, 6-bit mode, three code places (stretch) | 0.5 us or less | 0.566 us | slow_hot, 132 to 128, phase 2 | extracted core | missed |
-| model ENOB (stretch) | 8 bits or more | 9.83 bits | slow_hot | model | met |
+| model ENOB (stretch) | 8 bits or more | 9.83 bits | slow_hot | model, exact and equal thresholds | missed with the thresholds 2.3 mV out in opposite directions |
 
 The rows of the OTA, reset switch and comparator alone come from their own configurations
 in the same run. The 30-sample rows come from `make mismatch30` on 2026-12-24 at commit
@@ -100,8 +100,13 @@ string and ladder, and the threshold decks' step then allowed to grow to 500 ns)
 run of the 60, fast_hot sample 18, stopped on a time step too small and has no figure; the
 design notes give the runs and the stop. The loop-delay rows take the worst step of three
 code places in each mode (8-bit codes 128 and 129, 136 and 137, 143 and 144, 6-bit codes
-128 and 132, 136 and 140, 140 and 144). The model rows still take exact, equal thresholds,
-as the open items say.
+128 and 132, 136 and 140, 140 and 144). The triangle is centred at 480 mV, so its peaks
+pass a 6-bit level by 0.6 and 0.4 LSB. The model rows take exact, equal thresholds. With
+the up threshold 2.3 mV high and the down threshold 2.3 mV low, the limit of the threshold
+row, the model at slow_hot gave 48.5 dB and 7.77 bits, which misses the ENOB stretch row.
+That run took the model program and block parameters of `signoff sim signoff/junco.toml
+model --corner slow_hot` on 2026-12-24 at commit 812083d and changed only the offsets and
+trims. The design notes give both patterns.
 
 At an idle input the IP draws 130.9 uW at typ in 8-bit mode: 113.3 uW from the analog
 supply, 2.8 uW from vrefp and 14.7 uW in the controller, whose flops are clocked only
