@@ -278,7 +278,7 @@ Model SNDR at the threshold row's limit
    program and block parameters, both trims at zero, and the two comparators' offsets set
    so that each input-referred threshold sat 2.3 mV from ideal, from the residue's gain
    (1.971) and offset (0.49 mV) and the ladder's window references. The run with the
-   bench's own offsets and trims gave the bench's 60.92 dB again. Slow_hot alone was run.
+   bench's own offsets and trims gave the bench's 60.92 dB again. Only slow_hot was run.
 
    .. list-table::
       :header-rows: 1
